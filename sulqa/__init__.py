@@ -1,0 +1,1 @@
+"""Switched-unit layouts for Q-enhanced analog on SKY130."""

@@ -1,0 +1,49 @@
+"""Schematic netlists rendered from templates/*.sp.j2, one cell a file."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import jinja2
+
+from sulqa import design
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+CELLS = {"qunit": "q", "funit": "f"}
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+    )
+
+
+def render(cell, sizes):
+    if cell not in CELLS:
+        raise KeyError(f"no template for cell {cell}")
+    template = environment().get_template(f"{cell}.sp.j2")
+    return template.render({CELLS[cell]: sizes[cell]})
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sulqa.netlist", description="render the cell netlists")
+    parser.add_argument("--sizes", default=str(design.DEFAULT))
+    parser.add_argument("--out", default="build/netlist")
+    args = parser.parse_args(argv)
+    try:
+        sizes = design.load(args.sizes)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        for cell in CELLS:
+            (out / f"{cell}.spice").write_text(render(cell, sizes))
+    except (design.SizingError, jinja2.TemplateError, KeyError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""SKY130 facts used by the generators: layers, rules in nm, model names."""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+GRID = 5
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "moscap": "sky130_fd_pr__nfet_01v8",
+}
+
+# GDS layer and datatype, as Magic writes them
+GDS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+}
+
+# Magic paint types
+MAGIC = {
+    "nfet": {"diff": "ndiff", "contact": "ndc", "tap": "psd", "tapcontact": "psc"},
+    "pfet": {"diff": "pdiff", "contact": "pdc", "tap": "nsd", "tapcontact": "nsc"},
+}
+MAGIC["moscap"] = MAGIC["nfet"]
+
+# design rules, nm
+RULES = {
+    "diff_space": 270,
+    "poly_width": 150,
+    "poly_space": 210,
+    "poly_endcap": 130,
+    "licon": 170,
+    "licon_space": 170,
+    "licon_diff_enclosure": 40,
+    "licon_gate_space": 60,
+    "licon_poly_enclosure": 50,
+    "licon_poly_enclosure_end": 80,
+    "pc_diff_space": 235,
+    "li_width": 170,
+    "li_space": 170,
+    "li_licon_enclosure": 80,
+    "mcon": 170,
+    "mcon_space": 190,
+    "met1_space": 140,
+    "met1_track": 260,
+    "via1": 260,
+    "met2_width": 260,
+    "met2_space": 140,
+    "tap_band": 290,
+    "tap_contact_enclosure": 120,
+    "nwell_enclosure": 180,
+    "nwell_ndiff_space": 340,
+    "well_margin": 500,
+}
+
+# source/drain region: one contact with gate spacing on both sides
+SD_WIDTH = RULES["licon"] + 2 * RULES["licon_gate_space"]
+CONTACT_PITCH = RULES["licon"] + RULES["licon_space"]
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise RuntimeError(f"no {KIT} under PDK_ROOT ({root})")
+    return kit
+
+
+def magicrc():
+    return pdk_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+
+def spice_lib():
+    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def snap(value_nm):
+    return int(round(value_nm / GRID)) * GRID
+
+
+def to_nm(value_um):
+    nm = round(value_um * 1000)
+    if nm % GRID:
+        raise ValueError(f"{value_um} um is off the {GRID} nm grid")
+    return nm
