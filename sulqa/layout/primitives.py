@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from sulqa.pdk import CONTACT_PITCH, MAGIC, RULES, SD_WIDTH, snap
+from sulqa.pdk import CONTACT_PITCH, GRID as GRID_STEP, MAGIC, RULES, SD_WIDTH, snap
 from sulqa.layout.magic import Box, Layout
 
 R = RULES
@@ -244,29 +244,28 @@ def guard_ring(name, box, kind):
     band = R["tap_band"]
     layout = Layout(name)
     outer = box.grown(band)
-    sides = [
+    horizontal = [
         Box(outer.x0, outer.y0, outer.x1, box.y0),
         Box(outer.x0, box.y1, outer.x1, outer.y1),
+    ]
+    vertical = [
         Box(outer.x0, box.y0, box.x0, box.y1),
         Box(box.x1, box.y0, outer.x1, box.y1),
     ]
-    for side in sides:
-        layout.paint(tap, side)
-    for side in sides:
-        layout.paint("li", side)
-    for side in sides:
-        layout.paint("metal1", side)
+    for layer in (tap, "li", "metal1"):
+        for side in horizontal + vertical:
+            layout.paint(layer, side)
 
     # contacts along each side, corners included
-    half = band // 2
     corner = HALF_LICON + R["tap_contact_enclosure"]
-    for side in sides[:2]:
+    for side in horizontal:
         for cx in cut_positions(side.x0 + corner, side.x1 - corner):
             cut = Box(cx - HALF_LICON, side.cy - HALF_LICON, cx + HALF_LICON, side.cy + HALF_LICON)
             layout.paint(contact, cut)
             layout.paint("viali", cut)
-    for side in sides[2:]:
-        for cy in cut_positions(outer.y0 + half, outer.y1 - half)[1:-1]:
+    clear = band // 2 + R["licon"] + R["mcon_space"]
+    for side in vertical:
+        for cy in cut_positions(outer.y0 + clear, outer.y1 - clear):
             cut = Box(side.cx - HALF_LICON, cy - HALF_LICON, side.cx + HALF_LICON, cy + HALF_LICON)
             layout.paint(contact, cut)
             layout.paint("viali", cut)
@@ -275,7 +274,10 @@ def guard_ring(name, box, kind):
 
 
 def cut_positions(first, last):
-    """Centres of cuts spread evenly from first to last, at most 0.5 um apart."""
-    count = max(2, -(-(last - first) // 500) + 1)
+    """Centres of cuts spread evenly from first to last, no closer than mcon spacing allows."""
+    pitch = R["mcon"] + R["mcon_space"] + 2 * GRID_STEP
+    if last - first < pitch:
+        return [snap((first + last) / 2)]
+    count = (last - first) // pitch + 1
     step = (last - first) / (count - 1)
     return [snap(first + index * step) for index in range(count)]
