@@ -1,0 +1,38 @@
+# Sulqa
+
+Sulqa (Switched-Unit Layouts for Q-enhanced Analog) is a Python library of parameterised layout primitives for the SKY130 1.8 V devices (nfet_01v8, pfet_01v8, MOScaps from nfet_01v8 and cap_mim_m3_1), and of the blocks built from them. The first block is a 10.7 MHz fully differential OTA-C bandpass biquad for the IF of a low-power radio, with a 5-bit cross-coupled negative-gm Q bank, an analog trim cell and a 7-bit centre-tapped MOScap frequency bank per node.
+
+One sizing file, `design/biquad.toml`, feeds both views of every cell. Jinja2 templates in `templates/` render the schematic netlists, and `sulqa.layout` writes Magic Tcl that draws the layout from layers, so LVS compares two independent renderings of one design.
+
+## On a fresh machine
+
+    make          # every netlist and layout, and the ring-continuity check
+    make test     # the unit tests, then signoff run signoff/biquad.toml whole
+
+`make test` builds first, so it can be run alone. `.ci/run` installs the Python packages (`pip install -e ".[test]"`) and runs `make test`.
+
+## Required tools
+
+| tool | use |
+| --- | --- |
+| `signoff` | the sign-off command: DRC, LVS, extraction, the specification's benches and the planted faults |
+| Magic 8.3 | renders the generated Tcl to `.mag` and GDS |
+| netgen, KLayout, ngspice 45 | run by `signoff`; ngspice also by our own scripts |
+| sky130A under `$PDK_ROOT` | layers, rules and the models in `libs.tech/combined/sky130.lib.spice` |
+| Python 3.11 | numpy, scipy, sympy, jinja2, matplotlib, klayout and pytest |
+
+Only a run of `signoff run signoff/biquad.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which CI prints after every run.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `design/biquad.toml` | the sizes of every cell |
+| `templates/` | schematic netlists, one cell a file |
+| `sulqa/layout/` | the Magic Tcl writer, the primitives `device`, `xcpair` and `guard_ring`, and the cells |
+| `sulqa/checks/` | our own layout checks (guard-ring continuity) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the cells, and measurements of the flow |
+
+Built files go to `build/`, which is never committed.
