@@ -3,7 +3,7 @@ PYTHON ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = qunit funit
 
-.PHONY: all netlist layout ringcheck test unit signoff clean
+.PHONY: all netlist layout ringcheck loadtime compression test unit signoff clean
 
 all: netlist layout ringcheck
 
@@ -22,6 +22,13 @@ layout:
 
 ringcheck:
 	$(PYTHON) -m sulqa.checks.rings $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).rings.json)
+
+# studies outside CI, each a minute or two of ngspice
+loadtime: all
+	$(PYTHON) -m sulqa.loadtime
+
+compression:
+	$(PYTHON) -m sulqa.compression
 
 unit:
 	$(PYTHON) -m pytest -q tests

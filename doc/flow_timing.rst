@@ -1,0 +1,104 @@
+ngspice load time of the qunit bench
+====================================
+
+A short ngspice bench on SKY130 spends nearly all of its time reading the
+model library before any analysis starts. Two ngspice variables,
+``set skywaterpdk`` and ``set ng_nomodcheck``, are meant to shorten that load.
+A synthetic 872-device netlist, timed before the design work started, loaded
+in 33 s without them and in 12 s with them.
+Before the benches rely on them, we check on one Q-bank unit that they change
+the time and not the answer.
+
+The bench
+---------
+
+The testbench ``templates/qunit_ac.sp.j2`` includes the ``tt`` section of
+``sky130.lib.spice`` from the PDK's ``libs.tech/combined`` folder and the
+extracted ``build/extracted/qunit.spice``, which holds 17 transistors (seven
+working devices and ten dummies) and 37 parasitic capacitors. The unit is
+enabled (EN at 1.8 V, ENB at 0 V). NB and PB come from diode-connected
+references of the tail and source sizes, fed by 60 nA and 30 nA. Both outputs
+are held at 0.9 V through 1 kH chokes, so the DC point is pinned while the
+feed loads the unit by less than 1e-4 at 10.7 MHz. A 1 A AC current is pushed
+into OUTP and pulled out of OUTN, and the sweep runs from 1 MHz to 100 MHz at
+ten points a decade.
+
+Three figures are printed per run: the cell's supply current at the operating
+point (``icell``) and the magnitude and phase of the differential impedance at
+10.7 MHz (``zmag``, ``zphase``, found by ``meas``).
+
+Every run is one ``ngspice -b`` process in its own folder under
+``build/loadtime/``, with ``set num_threads=1`` in its ``.spiceinit``. The
+plain mode has only that line and the fast mode adds the two variables. Each
+mode is run three times on the extracted netlist and, for reference, on the
+schematic ``build/netlist/qunit.spice``, with the modes alternating run by run.
+The script fails if ngspice exits non-zero or prints an error, if a figure is
+missing or not a number, or if any run differs from the first plain run of the
+same netlist by more than 1e-6 relative.
+
+Results
+-------
+
+The figures below were made on 2026-12-20 with ``python3 -m sulqa.loadtime``
+(ngspice-45). Times are medians of three runs. Wall time is measured around
+the ngspice process and load time is ngspice's own "Netlist loading time".
+
+=========  =====  ==========  ==========  ===================
+Netlist    Mode   Wall (s)    Load (s)    Wall range (s)
+=========  =====  ==========  ==========  ===================
+extracted  plain  10.01       9.81        9.11 to 11.77
+extracted  fast   9.52        9.28        8.91 to 11.41
+schematic  plain  9.24        9.07        8.68 to 9.64
+schematic  fast   8.77        8.60        8.66 to 9.48
+=========  =====  ==========  ==========  ===================
+
+The two variables make no difference we can measure on this cell. The fast
+mode came out 5 % quicker in this run, but an earlier run of the same command
+that day had it slower (fast over plain wall time 1.055 for the extracted and
+1.084 for the schematic netlist), and the spread between repeats of one mode
+is larger than either difference. Note that a 17-device cell shows none of the
+saving measured on 872 devices. Nearly all of the run is the load, which is
+the same for the schematic and the extracted netlist, and we did not time the
+872-device netlist here. Other jobs were running on the same 8-core machine
+during both runs.
+
+=========  =====  ==============  ==============  ==============
+Netlist    Mode   icell (A)       zmag (ohm)      zphase (deg)
+=========  =====  ==============  ==============  ==============
+extracted  plain  5.934426e-08    1.935228e+06    -129.4879
+extracted  fast   5.934426e-08    1.935228e+06    -129.4879
+schematic  plain  5.934431e-08    2.878650e+06    -161.0381
+schematic  fast   5.934431e-08    2.878650e+06    -161.0381
+=========  =====  ==============  ==============  ==============
+
+The figures of the two modes agree. They are identical in every digit ngspice
+prints, which is seven significant digits for the ``meas`` results and sixteen
+for ``icell``, in all six runs of each netlist. As a check on the bench, the
+impedance at 10.7 MHz corresponds to a differential conductance of
+-0.33 uS in parallel with 5.9 fF on the extracted unit, and to the same
+conductance with 1.7 fF on the schematic. The negative conductance of the
+cross-coupled pair is what the unit is there for, and the 4.3 fF between the
+two netlists is the extracted wiring.
+
+Only the ``tt`` corner at 27 C was run, with the unit enabled. The disabled
+state, other corners and the larger netlists were not simulated.
+
+Sign-off run
+------------
+
+``signoff run signoff/biquad.toml`` was timed on a fresh clone on 2026-12-20,
+with both unit cells laid out, the biquad not yet laid out and no bench built.
+The whole run ended in SIGNOFF OPEN.
+
+=======================  =========  ==============
+Step                     8 cores    2 cores
+=======================  =========  ==============
+drc (both cells)         10 s       9 s
+lvs and pex              1 s each   1 s each
+faults (two rebuilds)    11 s       15 s
+whole run, wall clock    21.9 s     25.2 s
+=======================  =========  ==============
+
+The two-core figure was taken with ``taskset -c 0,1``. The whole of
+``bash .ci/run`` on that clone, package installs and unit tests included,
+took 68 s on eight cores.

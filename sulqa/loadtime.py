@@ -1,0 +1,247 @@
+"""ngspice time for the qunit AC bench, with and without the SKY130 loading settings."""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+import time
+from datetime import date
+from pathlib import Path
+
+import jinja2
+
+from sulqa import design, netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/biquad.toml"
+CELL = "qunit"
+EXTRACTED = Path("build/extracted") / f"{CELL}.spice"
+SCHEMATIC = Path("build/netlist") / f"{CELL}.spice"
+RUNS = Path("build/loadtime")
+TEMPLATE = "qunit_ac.sp.j2"
+CORNER = "tt"
+
+REPEATS = 3
+TOLERANCE = 1e-6
+FIGURES = ("icell", "zmag", "zphase")
+LOAD_TIME = "Netlist loading time"
+
+MODES = {
+    "plain": ["set num_threads=1"],
+    "fast": ["set num_threads=1", "set skywaterpdk", "set ng_nomodcheck"],
+}
+
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+ERROR = re.compile("error", re.IGNORECASE)
+
+
+class LoadTimeError(Exception):
+    pass
+
+
+# output parsing
+
+def to_number(name, word):
+    if not NUMBER.fullmatch(word):
+        raise LoadTimeError(f"{name} is not a number: {word!r}")
+    value = float(word)
+    if not math.isfinite(value):
+        raise LoadTimeError(f"{name} is not finite: {word!r}")
+    return value
+
+
+def parse_figures(text, names=FIGURES):
+    figures = {}
+    for name in names:
+        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.MULTILINE)
+        words = pattern.findall(text)
+        if not words:
+            raise LoadTimeError(f"no {name} in the ngspice output")
+        if len(words) > 1:
+            raise LoadTimeError(f"{name} is printed {len(words)} times")
+        figures[name] = to_number(name, words[0])
+    return figures
+
+
+def check_output(returncode, text):
+    if returncode != 0:
+        raise LoadTimeError(f"ngspice exited with {returncode}")
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise LoadTimeError(f"ngspice reported an error: {line.strip()}")
+
+
+# comparison
+
+def relative_difference(first, second):
+    scale = max(abs(first), abs(second))
+    if scale == 0:
+        return 0.0
+    return abs(first - second) / scale
+
+
+def disagreements(reference, other, tolerance=TOLERANCE):
+    missing = sorted(set(reference) ^ set(other))
+    if missing:
+        raise LoadTimeError(f"figures missing on one side: {', '.join(missing)}")
+    return [
+        (name, reference[name], other[name])
+        for name in sorted(reference)
+        if relative_difference(reference[name], other[name]) > tolerance
+    ]
+
+
+def count_devices(text):
+    counts = {"transistors": 0, "capacitors": 0, "resistors": 0}
+    kinds = {"X": "transistors", "M": "transistors", "C": "capacitors", "R": "resistors"}
+    for line in text.splitlines():
+        letter = line.strip()[:1].upper()
+        if letter in kinds:
+            counts[kinds[letter]] += 1
+    return counts
+
+
+# running
+
+def models():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise LoadTimeError("PDK_ROOT is not set")
+    path = Path(kit) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise LoadTimeError(f"no model library at {path}")
+    return path
+
+
+def ensure_extracted():
+    if (ROOT / EXTRACTED).is_file():
+        return
+    if not (ROOT / "build" / "gds" / f"{CELL}.gds").is_file():
+        raise LoadTimeError(f"no layout build/gds/{CELL}.gds to extract")
+
+    # signoff empties its --out folder first, so its logs go to our own folder
+    # rather than the shared build/signoff/biquad.
+    command = ["signoff", "extract", CONFIG, CELL, "--to", str(EXTRACTED.parent), "--out", str(RUNS / "extract")]
+    print(" ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT)
+    except FileNotFoundError:
+        raise LoadTimeError("signoff is not on PATH") from None
+    if result.returncode != 0:
+        raise LoadTimeError(f"signoff extract failed with {result.returncode}")
+    if not (ROOT / EXTRACTED).is_file():
+        raise LoadTimeError(f"signoff extract wrote no {EXTRACTED}")
+
+
+def render_deck(netlist_path, model_path):
+    sizes = design.load()
+    template = netlist.environment().get_template(TEMPLATE)
+    return template.render(models=model_path, corner=CORNER, netlist=netlist_path, q=sizes[CELL])
+
+
+def run_once(folder, deck, mode):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(MODES[mode]) + "\n")
+
+    start = time.perf_counter()
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise LoadTimeError("ngspice is not on PATH") from None
+    seconds = time.perf_counter() - start
+
+    text = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(text)
+    try:
+        check_output(result.returncode, text)
+        figures = parse_figures(text)
+        load = parse_figures(text, [LOAD_TIME])[LOAD_TIME]
+    except LoadTimeError as error:
+        raise LoadTimeError(f"{folder.name}: {error}") from None
+    return seconds, load, figures
+
+
+def ngspice_version():
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise LoadTimeError("ngspice --version printed no version")
+
+
+def measure(sources, model_path):
+    decks = {source: render_deck(ROOT / path, model_path) for source, path in sources.items()}
+    results = {(source, mode): [] for source in sources for mode in MODES}
+
+    # Modes alternate run by run, so a slow spell of the machine falls on both.
+    for repeat in range(1, REPEATS + 1):
+        for source in sources:
+            for mode in MODES:
+                folder = ROOT / RUNS / f"{source}_{mode}_{repeat}"
+                seconds, load, figures = run_once(folder, decks[source], mode)
+                results[source, mode].append((seconds, load, figures))
+                print(f"{folder.name:<20} {seconds:7.2f} s", flush=True)
+    return results
+
+
+def report(results):
+    failures = []
+    print()
+    print(f"{'netlist':<10} {'mode':<6} {'wall s':>7} {'load s':>7} " + " ".join(f"{name:>13}" for name in FIGURES))
+    for (source, mode), runs in results.items():
+        wall = statistics.median(run[0] for run in runs)
+        load = statistics.median(run[1] for run in runs)
+        figures = runs[0][2]
+        print(f"{source:<10} {mode:<6} {wall:7.2f} {load:7.2f} " + " ".join(f"{figures[name]:13.6e}" for name in FIGURES))
+
+        reference = results[source, "plain"][0][2]
+        for index, (_, _, other) in enumerate(runs, start=1):
+            for name, first, second in disagreements(reference, other):
+                failures.append(f"{source} {mode} run {index}: {name} is {second:.6e}, plain run 1 gave {first:.6e}")
+
+    print()
+    for source in sorted({source for source, _ in results}):
+        plain = statistics.median(run[0] for run in results[source, "plain"])
+        fast = statistics.median(run[0] for run in results[source, "fast"])
+        print(f"{source}: fast/plain wall time {fast / plain:.3f}")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sulqa.loadtime", description=__doc__)
+    parser.add_argument("--no-schematic", action="store_true", help="time the extracted netlist only")
+    args = parser.parse_args(argv)
+
+    try:
+        model_path = models()
+        ensure_extracted()
+        sources = {"extracted": EXTRACTED}
+        if not args.no_schematic:
+            if not (ROOT / SCHEMATIC).is_file():
+                raise LoadTimeError(f"no schematic netlist {SCHEMATIC}")
+            sources["schematic"] = SCHEMATIC
+
+        extracted = count_devices((ROOT / EXTRACTED).read_text())
+        print(f"{date.today().isoformat()}  {ngspice_version()}")
+        print(f"{EXTRACTED}: {extracted['transistors']} transistors, {extracted['capacitors']} capacitors, "
+              f"{extracted['resistors']} resistors")
+
+        failures = report(measure(sources, model_path))
+    except (LoadTimeError, design.SizingError, jinja2.TemplateError, OSError) as error:
+        print(f"loadtime: {error}", file=sys.stderr)
+        return 1
+
+    for failure in failures:
+        print(f"loadtime: {failure}", file=sys.stderr)
+    if failures:
+        return 1
+    print(f"figures of the two modes agree within {TOLERANCE:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

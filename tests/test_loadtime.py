@@ -1,0 +1,177 @@
+import pytest
+
+from sulqa import loadtime
+from sulqa.loadtime import LoadTimeError
+
+# log of a plain run of the qunit AC bench
+GOOD = """
+Note: No compatibility mode selected!
+
+
+Circuit: * qunit_ac: differential impedance of one q-bank unit at 10.7 mhz, unit enabled
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 1
+icell = 5.934425613418615e-08
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 21
+zmag                =  1.935228e+06
+zphase              =  -1.294879e+02
+Netlist loading time= 8.89016
+Note: Simulation executed from .control section 
+"""
+
+
+# parsing
+
+def test_good_output_parses():
+    figures = loadtime.parse_figures(GOOD)
+    assert figures == {"icell": 5.934425613418615e-08, "zmag": 1.935228e06, "zphase": -129.4879}
+    assert loadtime.parse_figures(GOOD, [loadtime.LOAD_TIME]) == {loadtime.LOAD_TIME: 8.89016}
+
+
+@pytest.mark.parametrize("name", loadtime.FIGURES)
+def test_missing_figure_fails(name):
+    text = "\n".join(line for line in GOOD.splitlines() if not line.strip().startswith(name))
+    with pytest.raises(LoadTimeError, match=name):
+        loadtime.parse_figures(text)
+
+
+def test_missing_load_time_fails():
+    text = GOOD.replace("Netlist loading time= 8.89016", "")
+    with pytest.raises(LoadTimeError, match="loading"):
+        loadtime.parse_figures(text, [loadtime.LOAD_TIME])
+
+
+@pytest.mark.parametrize("value", [
+    "1.935228e+0x",
+    "1.935228e+06 at= 1.07e+07",
+    "nan",
+    "inf",
+    "1_935_228",
+    "",
+    "0x1d8e9c",
+    "*****",
+])
+def test_garbled_value_fails(value):
+    text = GOOD.replace("1.935228e+06", value)
+    with pytest.raises(LoadTimeError, match="zmag"):
+        loadtime.parse_figures(text)
+
+
+def test_garbled_line_is_not_a_figure():
+    text = GOOD.replace("zmag                =  1.935228e+06", "zmag 1.935228e+06")
+    with pytest.raises(LoadTimeError, match="no zmag"):
+        loadtime.parse_figures(text)
+
+
+def test_truncated_output_fails():
+    text = GOOD[: GOOD.index("zmag")]
+    with pytest.raises(LoadTimeError, match="zmag"):
+        loadtime.parse_figures(text)
+
+
+def test_figure_printed_twice_fails():
+    text = GOOD + "zmag = 1.5e+06\n"
+    with pytest.raises(LoadTimeError, match="2 times"):
+        loadtime.parse_figures(text)
+
+
+def test_longer_name_is_not_taken():
+    text = GOOD.replace("zmag                =", "zmag_plain =")
+    with pytest.raises(LoadTimeError, match="no zmag"):
+        loadtime.parse_figures(text)
+
+
+def test_error_line_fails():
+    text = GOOD.replace(" Reference value :  0.00000e+00", " Reference value :  0.00000e+00Error: no such vector zm")
+    with pytest.raises(LoadTimeError, match="no such vector"):
+        loadtime.check_output(0, text)
+
+
+def test_nonzero_exit_fails():
+    with pytest.raises(LoadTimeError, match="exited with 1"):
+        loadtime.check_output(1, GOOD)
+
+
+def test_clean_output_passes():
+    loadtime.check_output(0, GOOD)
+
+
+# comparison
+
+BASE = {"icell": 5.934425613418615e-08, "zmag": 1.935228e06, "zphase": -129.4879}
+
+
+def shifted(name, relative):
+    figures = dict(BASE)
+    figures[name] = BASE[name] * (1 + relative)
+    return figures
+
+
+def test_equal_figures_agree():
+    assert loadtime.disagreements(BASE, dict(BASE)) == []
+
+
+@pytest.mark.parametrize("name", sorted(BASE))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_over_tolerance_fails_both_orders(name, sign):
+    other = shifted(name, sign * 1.01e-6)
+    assert [row[0] for row in loadtime.disagreements(BASE, other)] == [name]
+    assert [row[0] for row in loadtime.disagreements(other, BASE)] == [name]
+
+
+@pytest.mark.parametrize("name", sorted(BASE))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_just_under_tolerance_passes_both_orders(name, sign):
+    other = shifted(name, sign * 0.99e-6)
+    assert loadtime.disagreements(BASE, other) == []
+    assert loadtime.disagreements(other, BASE) == []
+
+
+def test_seventh_digit_step_passes():
+    # ngspice prints meas results to seven digits, so equal values can differ by one step
+    assert loadtime.disagreements({"zmag": 1.000000e06}, {"zmag": 1.000001e06}) == []
+    assert loadtime.disagreements({"zmag": 1.000001e06}, {"zmag": 1.000000e06}) == []
+
+
+def test_sign_change_fails():
+    other = dict(BASE, zphase=-BASE["zphase"])
+    assert [row[0] for row in loadtime.disagreements(BASE, other)] == ["zphase"]
+
+
+def test_zero_against_zero_agrees():
+    assert loadtime.disagreements({"icell": 0.0}, {"icell": 0.0}) == []
+
+
+def test_zero_against_small_value_fails():
+    assert loadtime.disagreements({"icell": 0.0}, {"icell": 1e-30}) == [("icell", 0.0, 1e-30)]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_missing_figure_on_one_side_fails(order):
+    partial = {name: value for name, value in BASE.items() if name != "zphase"}
+    first, second = (BASE, partial) if order == "forward" else (partial, BASE)
+    with pytest.raises(LoadTimeError, match="zphase"):
+        loadtime.disagreements(first, second)
+
+
+# device count
+
+def test_device_count():
+    text = """* qunit, extracted by Magic
+.subckt qunit VDD VSS OUTP OUTN NB PB EN ENB
+X0 tail EN ts VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X1 tail OUTN OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+Cw0 EN NB 1.01e-17
+Cw1 EN OUTN 8.69e-18
+Cw2 EN OUTP 4.45e-18
+.ends qunit
+"""
+    assert loadtime.count_devices(text) == {"transistors": 2, "capacitors": 3, "resistors": 0}

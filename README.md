@@ -11,6 +11,8 @@ One sizing file, `design/biquad.toml`, feeds both views of every cell. Jinja2 te
 
 `make test` builds first, so it can be run alone. `.ci/run` installs the Python packages (`pip install -e ".[test]"`) and runs `make test`.
 
+Two studies run outside CI, each for a minute or two: `make loadtime` times ngspice loading the extracted `qunit` and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst), and `make compression` sweeps the integrator and Q-unit pairs for the large-signal shift of the oscillation frequency (doc/osc_compression.rst).
+
 ## Required tools
 
 | tool | use |
