@@ -1,7 +1,6 @@
 """Large-signal compression of the integrator and Q-unit pairs, from DC sweeps in ngspice."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -79,16 +78,6 @@ def render(process, pairs, files, models):
         pairs=pairs,
         files=files,
     )
-
-
-def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CompressionError("PDK_ROOT is not set")
-    path = Path(root) / pdk.KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise CompressionError(f"no model library at {path}")
-    return path
 
 
 def run_process(process, pairs, run_dir, models):
@@ -296,7 +285,7 @@ def main(argv=None):
     processes = ["tt"] + [p for p in args.process if p != "tt"]
     try:
         pairs = pair_table(design.load(args.sizes))
-        models = models_path()
+        models = pdk.spice_lib()
         run_dir = Path(args.out)
         run_dir.mkdir(parents=True, exist_ok=True)
         # single-threaded, since other benches share the machine
@@ -308,7 +297,7 @@ def main(argv=None):
             for temperature in TEMPERATURES:
                 curves = {name: read_sweep(files[name][temperature], name) for name in files}
                 rows[label(process, temperature)] = analyse(curves)
-    except (CompressionError, design.SizingError, jinja2.TemplateError, OSError) as error:
+    except (CompressionError, pdk.KitError, design.SizingError, jinja2.TemplateError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 2
 

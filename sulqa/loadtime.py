@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import statistics
 import subprocess
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from sulqa import design, netlist
+from sulqa import design, netlist, pdk
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/biquad.toml"
@@ -105,16 +104,6 @@ def count_devices(text):
 
 
 # running
-
-def models():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise LoadTimeError("PDK_ROOT is not set")
-    path = Path(kit) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise LoadTimeError(f"no model library at {path}")
-    return path
-
 
 def ensure_extracted():
     if (ROOT / EXTRACTED).is_file():
@@ -217,7 +206,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        model_path = models()
+        model_path = pdk.spice_lib()
         ensure_extracted()
         sources = {"extracted": EXTRACTED}
         if not args.no_schematic:
@@ -231,7 +220,7 @@ def main(argv=None):
               f"{extracted['resistors']} resistors")
 
         failures = report(measure(sources, model_path))
-    except (LoadTimeError, design.SizingError, jinja2.TemplateError, OSError) as error:
+    except (LoadTimeError, pdk.KitError, design.SizingError, jinja2.TemplateError, OSError) as error:
         print(f"loadtime: {error}", file=sys.stderr)
         return 1
 

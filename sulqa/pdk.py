@@ -6,12 +6,6 @@ from pathlib import Path
 KIT = "sky130A"
 GRID = 5
 
-MODELS = {
-    "nfet": "sky130_fd_pr__nfet_01v8",
-    "pfet": "sky130_fd_pr__pfet_01v8",
-    "moscap": "sky130_fd_pr__nfet_01v8",
-}
-
 # GDS layer and datatype, as Magic writes them
 GDS = {
     "nwell": (64, 20),
@@ -67,25 +61,26 @@ RULES = {
 SD_WIDTH = RULES["licon"] + 2 * RULES["licon_gate_space"]
 CONTACT_PITCH = RULES["licon"] + RULES["licon_space"]
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+class KitError(RuntimeError):
+    pass
 
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise RuntimeError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set")
     kit = Path(root) / KIT
     if not kit.is_dir():
-        raise RuntimeError(f"no {KIT} under PDK_ROOT ({root})")
+        raise KitError(f"no {KIT} under PDK_ROOT ({root})")
     return kit
 
 
-def magicrc():
-    return pdk_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
-
-
 def spice_lib():
-    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"no model library at {path}")
+    return path
 
 
 def snap(value_nm):

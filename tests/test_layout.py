@@ -94,3 +94,13 @@ def test_sizing_entry_with_missing_key(tmp_path):
 def test_layout_command_fails_on_missing_sizes(tmp_path):
     from sulqa.layout.__main__ import main
     assert main(["--sizes", str(tmp_path / "absent.toml"), "--out", str(tmp_path / "build")]) == 2
+
+
+def test_moscap_needs_drain_on_source():
+    with pytest.raises(ValueError):
+        device("cap", "moscap", 1200, 1000, 1, True, {"d": "A", "g": "P", "s": "CT"})
+
+
+def test_source_on_gate_net_refused():
+    with pytest.raises(ValueError):
+        device("diode", "nfet", 420, 150, 1, True, {"d": "D", "g": "S", "s": "S"})

@@ -7,13 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "tap": (65, 44),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-}
+from sulqa.pdk import GDS
+
+LAYERS = {name: GDS[name] for name in ("tap", "licon", "li1", "mcon", "met1")}
 CONDUCTORS = ("tap", "li1", "met1")
 CUTS = {
     frozenset(("tap", "li1")): "licon",

@@ -28,8 +28,6 @@ class Strip:
     """One diffusion strip with its gates, contacts and met1 tracks."""
 
     layout: Layout
-    kind: str
-    width: int
     tracks: dict = field(default_factory=dict)
 
 
@@ -167,7 +165,7 @@ def strip(name, kind, width, gates, columns, up, down):
         to_track(net, pc_x, pc.y0 - R["li_licon_enclosure"])
 
     # met1 tracks with their contacts
-    result = Strip(layout, kind, width)
+    result = Strip(layout)
     for net, (y0, y1, drops) in tracks.items():
         if not drops:
             continue
@@ -197,18 +195,15 @@ def device(name, kind, width, length, fingers, dummies, nets):
     if dummies:
         columns = [columns[0]] + columns + [columns[-1]]
         gates = [Gate(columns[0], length, True)] + gates + [Gate(columns[-1], length, True)]
-    up, down = [], []
-    for net in (nets["d"], nets["g"]):
-        if net not in up:
-            up.append(net)
-    if nets["s"] not in up:
-        down.append(nets["s"])
-    elif kind != "moscap":
-        raise ValueError(f"{name}: source shares a net with drain or gate")
     if kind == "moscap":
+        if nets["d"] != nets["s"]:
+            raise ValueError(f"{name}: a MOScap has its drain and source on one net")
         up = [nets["g"]]
-        down = [nets["s"]]
-    return strip(name, kind, finger_width, gates, columns, up, down)
+    else:
+        if nets["s"] in (nets["d"], nets["g"]):
+            raise ValueError(f"{name}: source shares a net with drain or gate")
+        up = [nets["d"]] if nets["d"] == nets["g"] else [nets["d"], nets["g"]]
+    return strip(name, kind, finger_width, gates, columns, up, [nets["s"]])
 
 
 def xcpair(name, width, length, fingers, nets, kind="nfet", gates_crossed=True):
