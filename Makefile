@@ -1,27 +1,40 @@
 # Sulqa: netlists, layouts and checks of the biquad's cells
 PYTHON ?= python3
+BUILD ?= build
+SIZES ?= design/biquad.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = qunit funit
 
-.PHONY: all netlist layout ringcheck loadtime compression test unit signoff clean
+# every file made from the sizing file, which a failed build must not leave behind
+VIEWS = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(cell).tcl $(BUILD)/mag/$(cell).mag \
+	$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json $(BUILD)/$(cell).magic.log)
+
+.PHONY: all clean-views netlist layout ringcheck loadtime compression test unit signoff clean
 
 all: netlist layout ringcheck
 
-netlist:
-	$(PYTHON) -m sulqa.netlist --out build/netlist
+# Both generators start from an empty slate, so a netlist step that fails
+# cannot leave an old GDS behind for signoff, nor the other way round.
+clean-views:
+	rm -f $(VIEWS)
 
-# Magic runs inside build/mag so that each saved cell keeps its bare name
-layout:
+netlist: clean-views
+	$(PYTHON) -m sulqa.netlist --sizes $(SIZES) --out $(BUILD)/netlist
+
+# Magic runs inside $(BUILD)/mag so that each saved cell keeps its bare name
+layout: clean-views
+	$(PYTHON) -m sulqa.layout --sizes $(SIZES) --out $(BUILD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 2; }
-	$(PYTHON) -m sulqa.layout --out build
-	rm -f $(CELLS:%=build/gds/%.gds)
-	cd build/mag && for cell in $(CELLS); do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 || { cat ../$$cell.magic.log; exit 1; }; \
-	  test -s ../gds/$$cell.gds || { echo "magic wrote no GDS for $$cell" >&2; exit 1; }; \
+	@test -f $(MAGICRC) || { echo "no Magic setup file $(MAGICRC); PDK_ROOT must hold sky130A" >&2; exit 2; }
+	cd $(BUILD)/mag && for cell in $(CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 \
+	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic failed on $$cell" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \
+	  test -s ../gds/$$cell.gds \
+	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic wrote no GDS for $$cell; the lines above end $(BUILD)/$$cell.magic.log" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \
 	done
 
-ringcheck:
-	$(PYTHON) -m sulqa.checks.rings $(foreach cell,$(CELLS),build/gds/$(cell).gds build/layout/$(cell).rings.json)
+ringcheck: layout
+	$(PYTHON) -m sulqa.checks.rings $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json)
 
 # studies outside CI, each a minute or two of ngspice
 loadtime: all
@@ -30,13 +43,13 @@ loadtime: all
 compression:
 	$(PYTHON) -m sulqa.compression
 
-unit:
+unit: all
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: all
 	signoff run signoff/biquad.toml
 
-test: all unit signoff
+test: unit signoff
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

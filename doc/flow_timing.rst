@@ -15,7 +15,9 @@ The bench
 The testbench ``templates/qunit_ac.sp.j2`` includes the ``tt`` section of
 ``sky130.lib.spice`` from the PDK's ``libs.tech/combined`` folder and the
 extracted ``build/extracted/qunit.spice``, which holds 17 transistors (seven
-working devices and ten dummies) and 37 parasitic capacitors. The unit is
+working devices and ten dummies) and 37 parasitic capacitors. The script
+removes that file and runs ``signoff extract`` again on every run, so a size
+change is never timed on an old extraction. The unit is
 enabled (EN at 1.8 V, ENB at 0 V). NB and PB come from diode-connected
 references of the tail and source sizes, fed by 60 nA and 30 nA. Both outputs
 are held at 0.9 V through 1 kH chokes, so the DC point is pinned while the

@@ -106,8 +106,9 @@ def count_devices(text):
 # running
 
 def ensure_extracted():
-    if (ROOT / EXTRACTED).is_file():
-        return
+    # Extract on every run, so that a size change never times an old layout.
+    target = ROOT / EXTRACTED
+    target.unlink(missing_ok=True)
     if not (ROOT / "build" / "gds" / f"{CELL}.gds").is_file():
         raise LoadTimeError(f"no layout build/gds/{CELL}.gds to extract")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from sulqa import design
+from sulqa import design, outputs
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = {"qunit": "q", "funit": "f"}
@@ -28,18 +28,24 @@ def render(cell, sizes):
     return template.render({CELLS[cell]: sizes[cell]})
 
 
+def paths(out):
+    return [Path(out) / f"{cell}.spice" for cell in CELLS]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sulqa.netlist", description="render the cell netlists")
     parser.add_argument("--sizes", default=str(design.DEFAULT))
     parser.add_argument("--out", default="build/netlist")
     args = parser.parse_args(argv)
+    out = Path(args.out)
     try:
+        outputs.clear(out, paths(out))
         sizes = design.load(args.sizes)
-        out = Path(args.out)
-        out.mkdir(parents=True, exist_ok=True)
-        for cell in CELLS:
-            (out / f"{cell}.spice").write_text(render(cell, sizes))
-    except (design.SizingError, jinja2.TemplateError, KeyError) as error:
+        texts = [render(cell, sizes) for cell in CELLS]
+        outputs.folder(out)
+        for path, text in zip(paths(out), texts):
+            path.write_text(text)
+    except (outputs.OutputError, design.SizingError, jinja2.TemplateError, KeyError, OSError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 2
     return 0

@@ -30,6 +30,7 @@ MAGIC["moscap"] = MAGIC["nfet"]
 # design rules, nm
 RULES = {
     "diff_space": 270,
+    "gate_width": 420,
     "poly_width": 150,
     "poly_space": 210,
     "poly_endcap": 130,
@@ -88,7 +89,8 @@ def snap(value_nm):
 
 
 def to_nm(value_um):
-    nm = round(value_um * 1000)
-    if nm % GRID:
+    exact = value_um * 1000
+    nm = round(exact)
+    if abs(exact - nm) > 1e-6 or nm % GRID:
         raise ValueError(f"{value_um} um is off the {GRID} nm grid")
     return nm

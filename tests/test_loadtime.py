@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from sulqa import loadtime
@@ -175,3 +177,63 @@ Cw2 EN OUTP 4.45e-18
 .ends qunit
 """
     assert loadtime.count_devices(text) == {"transistors": 2, "capacitors": 3, "resistors": 0}
+
+
+# extraction
+
+class FakeExtract:
+    """Stands in for `signoff extract`, writing an extraction or not."""
+
+    def __init__(self, root, returncode=0, writes=True):
+        self.root, self.returncode, self.writes = root, returncode, writes
+        self.commands = []
+
+    def __call__(self, command, cwd=None, **kwargs):
+        self.commands.append(command)
+        target = self.root / loadtime.EXTRACTED
+        assert not target.exists(), "the old extraction was still there when extract ran"
+        if self.writes:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text("* new extraction\n")
+        return subprocess.CompletedProcess(command, self.returncode)
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    monkeypatch.setattr(loadtime, "ROOT", tmp_path)
+    gds = tmp_path / "build" / "gds" / f"{loadtime.CELL}.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_bytes(b"layout")
+    old = tmp_path / loadtime.EXTRACTED
+    old.parent.mkdir(parents=True)
+    old.write_text("* old extraction\n")
+    return tmp_path
+
+
+def test_existing_extraction_is_made_again(project, monkeypatch):
+    fake = FakeExtract(project)
+    monkeypatch.setattr(loadtime.subprocess, "run", fake)
+    loadtime.ensure_extracted()
+    assert len(fake.commands) == 1 and fake.commands[0][:2] == ["signoff", "extract"]
+    assert (project / loadtime.EXTRACTED).read_text() == "* new extraction\n"
+
+
+def test_failed_extraction_leaves_no_old_one(project, monkeypatch):
+    monkeypatch.setattr(loadtime.subprocess, "run", FakeExtract(project, returncode=1, writes=False))
+    with pytest.raises(LoadTimeError, match="failed"):
+        loadtime.ensure_extracted()
+    assert not (project / loadtime.EXTRACTED).exists()
+
+
+def test_extraction_that_writes_nothing_fails(project, monkeypatch):
+    monkeypatch.setattr(loadtime.subprocess, "run", FakeExtract(project, writes=False))
+    with pytest.raises(LoadTimeError, match="wrote no"):
+        loadtime.ensure_extracted()
+
+
+def test_no_layout_no_extraction(project, monkeypatch):
+    (project / "build" / "gds" / f"{loadtime.CELL}.gds").unlink()
+    monkeypatch.setattr(loadtime.subprocess, "run", FakeExtract(project))
+    with pytest.raises(LoadTimeError, match="no layout"):
+        loadtime.ensure_extracted()
+    assert not (project / loadtime.EXTRACTED).exists()

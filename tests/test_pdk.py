@@ -31,3 +31,11 @@ def test_grid():
     assert pdk.to_nm(0.42) == 420
     with pytest.raises(ValueError):
         pdk.to_nm(0.4213)
+
+
+def test_grid_refuses_a_fraction_of_a_nanometre():
+    # 0.4201 um rounds to 420 nm, which is on the grid, but the size is not
+    with pytest.raises(ValueError):
+        pdk.to_nm(0.4201)
+    assert pdk.to_nm(0.15) == 150
+    assert pdk.to_nm(4) == 4000

@@ -126,7 +126,7 @@ def test_two_pairs_one_broken(tmp_path, capsys):
     assert status == 1
     assert "ring qunit.pring closed" in output
     assert "qunit.pring: gap in met1 at (5.000, 0.000)-(5.005, 0.290) um" in output
-    assert output.splitlines()[-1] == "rings: 2 checked, 1 failed"
+    assert output.splitlines()[-1] == "rings: 2 checked, 1 failed, 0 input errors"
 
 
 def test_unreadable_pair_wins_over_fault(tmp_path, capsys):
@@ -136,6 +136,7 @@ def test_unreadable_pair_wins_over_fault(tmp_path, capsys):
     assert status == 2
     assert "gap in li1" in output
     assert "absent.gds" in output
+    assert "rings: 1 checked, 1 failed, 1 input error" in output.splitlines()
 
 
 # unreadable input
@@ -145,6 +146,7 @@ def test_missing_gds(tmp_path, capsys):
     status, output = run(capsys, tmp_path / "absent.gds", listing)
     assert status == 2
     assert "no such GDS file" in output
+    assert "rings: 0 checked, 0 failed, 1 input error" in output.splitlines()
 
 
 def test_garbled_gds(tmp_path, capsys):
@@ -204,4 +206,15 @@ def test_command_line(tmp_path):
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["ring qunit.pring closed", "rings: 1 checked, 0 failed"]
+    assert result.stdout.splitlines() == ["ring qunit.pring closed", "rings: 1 checked, 0 failed, 0 input errors"]
+
+
+def test_input_errors_counted_on_the_command_line(tmp_path):
+    gds, listing = closed_inputs(tmp_path)
+    result = subprocess.run(
+        [sys.executable, "-m", "sulqa.checks.rings", str(gds), str(listing),
+         str(tmp_path / "absent.gds"), str(listing), str(gds), str(tmp_path / "absent.rings.json")],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 2
+    assert result.stdout.splitlines()[-1] == "rings: 1 checked, 0 failed, 2 input errors"

@@ -271,7 +271,7 @@ def main(argv=None):
         return 2
 
     status = 0
-    checked = failed = 0
+    checked = failed = errors = 0
     for gds, listing in zip(args[::2], args[1::2]):
         try:
             layout = load_layout(gds)
@@ -279,27 +279,28 @@ def main(argv=None):
             cell = find_cell(layout, cell_name, gds)
         except InputError as error:
             print(f"error: {error}", file=sys.stderr)
-            status = 2
+            errors += 1
             continue
 
         for ring in rings:
-            checked += 1
             try:
                 faults = check_ring(layout, cell, ring)
             except InputError as error:
                 print(f"error: {gds}: {error}", file=sys.stderr)
-                failed += 1
-                status = 2
+                errors += 1
                 continue
+            checked += 1
             if faults:
                 failed += 1
-                status = max(status, 1)
+                status = 1
                 print("\n".join(faults))
             else:
                 print(f"ring {ring['name']} closed")
 
-    print(f"rings: {checked} checked, {failed} failed")
-    if checked == 0:
+    # An input that could not be read is counted apart from the rings, so the
+    # line never reads as a clean pass.
+    print(f"rings: {checked} checked, {failed} failed, {errors} input error{'' if errors == 1 else 's'}")
+    if errors or checked == 0:
         status = 2
     return status
 

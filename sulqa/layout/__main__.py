@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from sulqa import design
+from sulqa import design, outputs
 from sulqa.layout import cells
 
 
@@ -11,9 +11,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     try:
+        outputs.clear(args.out, [path for cell in cells.CELLS for path in cells.outputs(args.out, cell)])
         sizes = design.load(args.sizes)
         cells.write(sizes, args.out)
-    except (design.SizingError, ValueError, KeyError) as error:
+    except (outputs.OutputError, design.SizingError, ValueError, KeyError, OSError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 2
     return 0

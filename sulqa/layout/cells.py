@@ -132,12 +132,19 @@ def funit(sizes):
 CELLS = {"qunit": qunit, "funit": funit}
 
 
+def outputs(out, cell):
+    """Every file the layout step and Magic write for one cell."""
+    out = Path(out)
+    return [out / "tcl" / f"{cell}.tcl", out / "mag" / f"{cell}.mag", out / "gds" / f"{cell}.gds",
+            out / "layout" / f"{cell}.rings.json", out / f"{cell}.magic.log"]
+
+
 def write(sizes, out):
     out = Path(out)
+    layouts = {cell: build(sizes) for cell, build in CELLS.items()}
     for sub in ("tcl", "mag", "gds", "layout"):
         (out / sub).mkdir(parents=True, exist_ok=True)
-    for cell, build in CELLS.items():
-        layout = build(sizes)
+    for cell, layout in layouts.items():
         (out / "tcl" / f"{cell}.tcl").write_text(layout.tcl(f"../gds/{cell}.gds"))
         rings = [{"name": ring["name"], "kind": ring["kind"], "outer": ring["outer"].as_um(),
                   "width": ring["width"] / 1000, "layers": ["tap", "li1", "met1"], "max_cut_gap": 1.0}

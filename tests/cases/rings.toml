@@ -43,7 +43,7 @@ max_cut_gap = 1.0
 [[case]]
 name = "closed"
 exit = 0
-expect = ["ring qunit.pring closed", "rings: 1 checked, 0 failed"]
+expect = ["ring qunit.pring closed", "rings: 1 checked, 0 failed, 0 input errors"]
 
 [[case]]
 name = "closed_in_child_cell"
@@ -71,7 +71,7 @@ exit = 1
 expect = [
     "qunit.pring: gap in tap at (3.105, 0.000)-(3.110, 0.290) um",
     "qunit.pring: tap does not form a closed loop",
-    "rings: 1 checked, 1 failed",
+    "rings: 1 checked, 1 failed, 0 input errors",
 ]
 absent = ["gap in li1", "gap in met1", "gap in licon", "gap in mcon"]
 
@@ -114,7 +114,7 @@ copies = [[0.0, 0.0], [12.0, 0.0]]
 rings = ["pring", "nring"]
 remove = { li1 = [[15.105, 0.0, 15.110, 0.29]] }
 exit = 1
-expect = ["ring qunit.pring closed", "qunit.nring: gap in li1 at (15.105, 0.000)-(15.110, 0.290) um", "rings: 2 checked, 1 failed"]
+expect = ["ring qunit.pring closed", "qunit.nring: gap in li1 at (15.105, 0.000)-(15.110, 0.290) um", "rings: 2 checked, 1 failed, 0 input errors"]
 absent = ["qunit.pring:", "ring qunit.nring closed"]
 
 [[case]]
@@ -123,7 +123,7 @@ copies = [[0.0, 0.0], [12.0, 0.0]]
 rings = ["nring", "pring"]
 remove = { li1 = [[15.105, 0.0, 15.110, 0.29]] }
 exit = 1
-expect = ["ring qunit.pring closed", "qunit.nring: gap in li1 at (15.105, 0.000)-(15.110, 0.290) um", "rings: 2 checked, 1 failed"]
+expect = ["ring qunit.pring closed", "qunit.nring: gap in li1 at (15.105, 0.000)-(15.110, 0.290) um", "rings: 2 checked, 1 failed, 0 input errors"]
 absent = ["qunit.pring:", "ring qunit.nring closed"]
 
 [[case]]
@@ -209,7 +209,7 @@ expect = ["qunit.pring: gap in tap at (3.1050, 0.0000)-(3.1055, 0.2900) um"]
 name = "listed_layer_without_shapes"
 omit = ["met1", "mcon"]
 exit = 2
-expect = ["no shapes on met1", "rings: 1 checked, 1 failed"]
+expect = ["no shapes on met1", "rings: 0 checked, 0 failed, 1 input error"]
 
 [[case]]
 name = "layers_without_a_cut_between"
@@ -221,10 +221,10 @@ expect = ["no cut layer joins tap and met1"]
 name = "cell_not_in_gds"
 cell = "qunit_other"
 exit = 2
-expect = ["no cell qunit_other", "rings: 0 checked, 0 failed"]
+expect = ["no cell qunit_other", "rings: 0 checked, 0 failed, 1 input error"]
 
 [[case]]
 name = "empty_ring_list"
 rings = []
 exit = 2
-expect = ["the ring list is empty", "rings: 0 checked, 0 failed"]
+expect = ["the ring list is empty", "rings: 0 checked, 0 failed, 1 input error"]

@@ -1,0 +1,94 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sulqa import design
+from sulqa.layout.__main__ import main as layout_main
+from sulqa.netlist import main as netlist_main
+
+CASES = tomllib.loads((Path(__file__).parent / "cases" / "sizing.toml").read_text())
+
+
+def sizing_with(tmp_path, device, entry, name="sizes"):
+    """A copy of the sizing file with one device line replaced."""
+    cell, key = device.split(".")
+    lines = design.DEFAULT.read_text().splitlines()
+    table = None
+    replaced = 0
+    for index, line in enumerate(lines):
+        header = re.match(r"\s*\[(\w+)\]", line)
+        if header:
+            table = header.group(1)
+        elif table == cell and re.match(rf"{key}\s*=", line):
+            lines[index] = f"{key} = {entry}"
+            replaced += 1
+    assert replaced == 1, f"no single line for {device} in {design.DEFAULT}"
+    path = tmp_path / f"{name}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ids(cases):
+    return [case["name"] for case in cases]
+
+
+@pytest.mark.parametrize("case", CASES["bad"], ids=ids(CASES["bad"]))
+def test_bad_size_refused(case, tmp_path):
+    path = sizing_with(tmp_path, case["device"], case["entry"])
+    with pytest.raises(design.SizingError, match=re.escape(case["says"])):
+        design.load(path)
+
+
+@pytest.mark.parametrize("case", CASES["good"], ids=ids(CASES["good"]))
+def test_size_at_the_limit_loads(case, tmp_path):
+    path = sizing_with(tmp_path, case["device"], case["entry"])
+    design.load(path)
+
+
+@pytest.mark.parametrize("case", CASES["bad"], ids=ids(CASES["bad"]))
+def test_netlist_and_layout_fail_with_one_message(case, tmp_path, capsys):
+    path = sizing_with(tmp_path, case["device"], case["entry"])
+    assert netlist_main(["--sizes", str(path), "--out", str(tmp_path / "netlist")]) == 2
+    netlist_error = capsys.readouterr().err.strip()
+    assert layout_main(["--sizes", str(path), "--out", str(tmp_path / "build")]) == 2
+    layout_error = capsys.readouterr().err.strip()
+
+    assert netlist_error.startswith("netlist: ") and layout_error.startswith("layout: ")
+    assert netlist_error.removeprefix("netlist: ") == layout_error.removeprefix("layout: ")
+    assert case["says"] in netlist_error
+    assert "Traceback" not in netlist_error + layout_error
+
+
+def test_missing_table_is_named(tmp_path, capsys):
+    text = design.DEFAULT.read_text()
+    path = tmp_path / "no_funit.toml"
+    path.write_text(text[:text.index("[funit]")])
+    with pytest.raises(design.SizingError, match=r"has no \[funit\] table"):
+        design.load(path)
+    assert netlist_main(["--sizes", str(path), "--out", str(tmp_path / "netlist")]) == 2
+    assert "has no [funit] table" in capsys.readouterr().err
+
+
+def test_missing_device_is_named(tmp_path):
+    path = sizing_with(tmp_path, "qunit.tail", "{ w = 0.42, l = 4.0, fingers = 1 }")
+    path.write_text(re.sub(r"(?m)^tail = .*\n", "", path.read_text()))
+    with pytest.raises(design.SizingError, match=r"\[qunit\] has no tail"):
+        design.load(path)
+
+
+def test_unknown_table_refused(tmp_path):
+    path = tmp_path / "extra.toml"
+    path.write_text(design.DEFAULT.read_text() + "\n[nokit_cell]\ncap = { w = 1.2, l = 1.0, fingers = 1 }\n")
+    with pytest.raises(design.SizingError, match=r"\[nokit_cell\]"):
+        design.load(path)
+
+
+def test_default_file_is_shown_from_the_project_root():
+    assert design.shown(design.DEFAULT) == "design/biquad.toml"
+
+
+def test_default_sizes_load():
+    sizes = design.load()
+    assert set(sizes) == set(design.CELLS)

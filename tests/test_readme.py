@@ -1,0 +1,38 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+README = (ROOT / "README.md").read_text()
+CI = (ROOT / ".ci" / "run").read_text()
+
+
+def fresh_machine_commands():
+    section = README.split("## On a fresh machine", 1)[1].split("\n## ", 1)[0]
+    return [line.strip().split("  #")[0].strip() for line in section.splitlines() if line.startswith("    ")]
+
+
+def test_fresh_machine_installs_what_ci_installs():
+    installs = [command for command in fresh_machine_commands() if "pip install" in command]
+    assert installs, "the README gives no pip install command"
+    for command in installs:
+        assert command.split("pip install", 1)[1].split()[-1] in CI
+
+
+def test_fresh_machine_make_targets_exist():
+    targets = [command.split()[1] if len(command.split()) > 1 else "all"
+               for command in fresh_machine_commands() if command.startswith("make")]
+    assert {"all", "test"} <= set(targets)
+    for target in targets:
+        result = subprocess.run(["make", "-C", str(ROOT), "-n", target], capture_output=True, text=True)
+        assert result.returncode == 0, result.stderr
+
+
+def test_the_lock_beside_the_clone_is_named():
+    assert "../shared" in README
+    assert "../shared/lock" in README and "signoff lock" in README
+
+
+def test_open_verdict_exit_is_stated():
+    sentence = next(line for line in README.splitlines() if "SIGNOFF OPEN" in line and "make test" in line)
+    assert "exit" in sentence and "0" in sentence

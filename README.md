@@ -6,12 +6,19 @@ One sizing file, `design/biquad.toml`, feeds both views of every cell. Jinja2 te
 
 ## On a fresh machine
 
+The clone needs the tools below on PATH and sky130A under `$PDK_ROOT`. The Python packages install from the clone, and then two commands build and test everything:
+
+    python3 -m pip install -e ".[test]"   # numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest
     make          # every netlist and layout, and the ring-continuity check
     make test     # the unit tests, then signoff run signoff/biquad.toml whole
 
-`make test` builds first, so it can be run alone. `.ci/run` installs the Python packages (`pip install -e ".[test]"`) and runs `make test`.
+`make test` builds first, so it can be run alone, and `make -j4 test` works too (the unit tests and signoff then print side by side). The verdict is the last line signoff prints, and `make test` exits 0 on both SIGNOFF PASS and SIGNOFF OPEN, so read that line rather than the exit status. `.ci/run` does the same on a fresh machine: it installs make and rsync with apt-get, the Python packages with the pip command above, runs `make test` and prints `signoff/pending`.
 
-Two studies run outside CI, each for a minute or two: `make loadtime` times ngspice loading the extracted `qunit` and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst), and `make compression` sweeps the integrator and Q-unit pairs for the large-signal shift of the oscillation frequency (doc/osc_compression.rst).
+The lock check of `signoff run` (also `signoff lock` alone) compares the clone's locked files, `signoff/biquad.limits.toml` and the locked rows of `signoff/pending`, with `../shared/lock`. The project's `shared` folder must therefore sit beside the clone, in the folder that holds it, for the lock to be compared. Without it signoff prints `N/A lock there is no ../shared/lock, so nothing was compared`, and the run says nothing about the locked limits.
+
+`make`, `make netlist` and `make layout` first remove every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), so a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `signoff` reads `build/` only.
+
+Two studies run outside CI, each for a minute or two: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst), and `make compression` sweeps the integrator and Q-unit pairs for the large-signal shift of the oscillation frequency (doc/osc_compression.rst).
 
 ## Required tools
 
