@@ -1,33 +1,49 @@
 # Sulqa: netlists, layouts and checks of the biquad's cells
 PYTHON ?= python3
-BUILD ?= build
-SIZES ?= design/biquad.toml
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = qunit funit
+
+# Taken from the command line only, never from the environment, because a
+# stray BUILD in a shell would otherwise point `make clean` at it.
+BUILD = build
+SIZES = design/biquad.toml
+ifeq ($(strip $(BUILD)),)
+$(error BUILD is empty)
+endif
+
+# signoff and the studies read build/ made from design/biquad.toml. Passing
+# BUILD or SIZES through to them would also reach signoff's own fault builds
+# by way of MAKEFLAGS, so they are refused here.
+ifneq ($(filter test signoff loadtime compression,$(MAKECMDGOALS)),)
+ifneq ($(BUILD) $(SIZES),build design/biquad.toml)
+$(error $(filter test signoff loadtime compression,$(MAKECMDGOALS)) read build/ from design/biquad.toml, so run them without BUILD or SIZES)
+endif
+endif
 
 # every file made from the sizing file, which a failed build must not leave behind
 VIEWS = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(cell).tcl $(BUILD)/mag/$(cell).mag \
 	$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json $(BUILD)/$(cell).magic.log)
+MAGICRC = sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all clean-views netlist layout ringcheck loadtime compression test unit signoff clean
 
 all: netlist layout ringcheck
 
-# Both generators start from an empty slate, so a netlist step that fails
-# cannot leave an old GDS behind for signoff, nor the other way round.
+# The netlist step starts from an empty slate and the layout step follows it,
+# so a failure in either leaves no old view behind for signoff to read.
 clean-views:
 	rm -f $(VIEWS)
 
 netlist: clean-views
 	$(PYTHON) -m sulqa.netlist --sizes $(SIZES) --out $(BUILD)/netlist
 
-# Magic runs inside $(BUILD)/mag so that each saved cell keeps its bare name
-layout: clean-views
+# Magic runs inside $(BUILD)/mag so that each saved cell keeps its bare name,
+# which is why the kit path is made absolute first.
+layout: netlist
 	$(PYTHON) -m sulqa.layout --sizes $(SIZES) --out $(BUILD)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 2; }
-	@test -f $(MAGICRC) || { echo "no Magic setup file $(MAGICRC); PDK_ROOT must hold sky130A" >&2; exit 2; }
-	cd $(BUILD)/mag && for cell in $(CELLS); do \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 \
+	@test -f "$(PDK_ROOT)/$(MAGICRC)" || { echo "no Magic setup file $(PDK_ROOT)/$(MAGICRC); PDK_ROOT must hold sky130A" >&2; exit 2; }
+	kit="$$(cd "$(PDK_ROOT)" && pwd)" && cd $(BUILD)/mag && for cell in $(CELLS); do \
+	  PDK_ROOT="$$kit" magic -dnull -noconsole -rcfile "$$kit/$(MAGICRC)" ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 \
 	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic failed on $$cell" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \
 	  test -s ../gds/$$cell.gds \
 	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic wrote no GDS for $$cell; the lines above end $(BUILD)/$$cell.magic.log" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \

@@ -73,6 +73,8 @@ def load(path=DEFAULT):
         text = path.read_text()
     except OSError as error:
         raise SizingError(f"cannot read sizing file {name}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise SizingError(f"sizing file {name} is not UTF-8 text: {error.reason} at byte {error.start}") from None
     try:
         sizes = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

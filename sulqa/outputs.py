@@ -13,11 +13,15 @@ def clear(out, paths):
     for folder in [out] + sorted({Path(path).parent for path in paths}):
         if folder.exists() and not folder.is_dir():
             raise OutputError(f"{folder} is a file, not a folder")
+    # Try every path before giving up, so one that can't go takes no others with it.
+    failures = []
     for path in paths:
         try:
             Path(path).unlink(missing_ok=True)
         except OSError as error:
-            raise OutputError(f"cannot remove {path}: {error.strerror}") from None
+            failures.append(f"cannot remove {path}: {error.strerror}")
+    if failures:
+        raise OutputError("; ".join(failures))
 
 
 def folder(path):

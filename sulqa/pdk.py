@@ -1,6 +1,7 @@
 """SKY130 facts used by the generators: layers, rules in nm, model names."""
 
 import os
+from decimal import Decimal
 from pathlib import Path
 
 KIT = "sky130A"
@@ -89,8 +90,9 @@ def snap(value_nm):
 
 
 def to_nm(value_um):
-    exact = value_um * 1000
-    nm = round(exact)
-    if abs(exact - nm) > 1e-6 or nm % GRID:
+    # The shortest decimal that reads back as the float is what the sizing
+    # file holds, so 0.4200000001 is refused rather than rounded to 420 nm.
+    exact = Decimal(repr(value_um)) * 1000
+    if not exact.is_finite() or exact != exact.to_integral_value() or int(exact) % GRID:
         raise ValueError(f"{value_um} um is off the {GRID} nm grid")
-    return nm
+    return int(exact)

@@ -92,3 +92,16 @@ def test_default_file_is_shown_from_the_project_root():
 def test_default_sizes_load():
     sizes = design.load()
     assert set(sizes) == set(design.CELLS)
+
+
+def test_sizing_file_that_is_not_utf8(tmp_path, capsys):
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(b"# widths in \xb5m\n" + design.DEFAULT.read_bytes())
+    with pytest.raises(design.SizingError, match="not UTF-8"):
+        design.load(path)
+    assert netlist_main(["--sizes", str(path), "--out", str(tmp_path / "netlist")]) == 2
+    netlist_error = capsys.readouterr().err.strip()
+    assert layout_main(["--sizes", str(path), "--out", str(tmp_path / "build")]) == 2
+    layout_error = capsys.readouterr().err.strip()
+    assert netlist_error.removeprefix("netlist: ") == layout_error.removeprefix("layout: ")
+    assert str(path) in netlist_error

@@ -36,7 +36,8 @@ def netlists(build):
     ("signoff", ["sulqa.netlist", "sulqa.layout", "magic", "sulqa.checks.rings"]),
 ])
 def test_target_builds_what_it_reads(target, needs, tmp_path):
-    result = make("-n", target, f"BUILD={tmp_path}")
+    build = [] if target == "signoff" else [f"BUILD={tmp_path}"]
+    result = make("-n", target, *build)
     assert result.returncode == 0, result.stderr
     for step in needs:
         assert step in result.stdout, f"make {target} does not run {step} first"
@@ -110,3 +111,50 @@ def test_magic_log_tail_shown_when_no_gds(tmp_path):
     assert result.returncode != 0
     assert "magic wrote no GDS for qunit" in result.stderr
     assert "stand-in magic: gds write skipped" in result.stdout + result.stderr
+
+
+def test_layout_renders_the_netlists_too(tmp_path):
+    result = make("layout", f"BUILD={tmp_path}")
+    assert result.returncode == 0, result.stderr
+    assert all(path.is_file() for path in gds_files(tmp_path) + netlists(tmp_path))
+
+
+# build folder and sizing file
+
+@pytest.mark.parametrize("target", ["signoff", "test", "loadtime", "compression"])
+@pytest.mark.parametrize("setting", ["BUILD=elsewhere", "SIZES=tests/cases/sizing.toml"])
+def test_readers_of_build_refuse_other_settings(target, setting):
+    result = make("-n", target, setting)
+    assert result.returncode != 0
+    assert "without BUILD or SIZES" in result.stderr
+    assert "signoff run" not in result.stdout
+
+
+def test_build_from_the_environment_is_ignored():
+    result = make("-n", "clean", env={"BUILD": "/nokit_build"})
+    assert result.returncode == 0
+    assert result.stdout.strip() == "rm -rf build"
+
+
+def test_empty_build_refused():
+    result = make("-n", "netlist", "BUILD=")
+    assert result.returncode != 0 and "BUILD is empty" in result.stderr
+
+
+# kit paths that need care
+
+def test_relative_pdk_root(tmp_path):
+    relative = os.path.relpath(os.environ["PDK_ROOT"], ROOT)
+    assert not os.path.isabs(relative)
+    result = make("layout", f"BUILD={tmp_path}", env={"PDK_ROOT": relative})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all(path.stat().st_size > 0 for path in gds_files(tmp_path))
+
+
+def test_pdk_root_with_a_space(tmp_path):
+    root = tmp_path / "kit root"
+    root.mkdir()
+    (root / "sky130A").symlink_to(Path(os.environ["PDK_ROOT"]) / "sky130A")
+    result = make("layout", f"BUILD={tmp_path / 'build'}", env={"PDK_ROOT": str(root)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert all(path.stat().st_size > 0 for path in gds_files(tmp_path / "build"))

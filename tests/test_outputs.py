@@ -92,3 +92,15 @@ def test_layout_out_with_a_file_where_a_folder_goes(tmp_path, capsys):
     assert layout_main(["--out", str(out)]) == 2
     error = capsys.readouterr().err
     assert error.startswith("layout: ") and "gds" in error and "Traceback" not in error
+
+
+def test_one_stuck_view_takes_no_others_with_it(tmp_path, capsys):
+    out = tmp_path / "build"
+    olds = layout_outputs(out)
+    plant(olds)
+    stuck = out / "gds" / "qunit.gds"
+    stuck.unlink()
+    stuck.mkdir()
+    assert layout_main(["--out", str(out)]) == 2
+    assert "qunit.gds" in capsys.readouterr().err
+    assert [path for path in olds if path.exists() and path != stuck] == []

@@ -37,5 +37,9 @@ def test_grid_refuses_a_fraction_of_a_nanometre():
     # 0.4201 um rounds to 420 nm, which is on the grid, but the size is not
     with pytest.raises(ValueError):
         pdk.to_nm(0.4201)
+    with pytest.raises(ValueError):
+        pdk.to_nm(0.4200000001)
+    with pytest.raises(ValueError):
+        pdk.to_nm(float("inf"))
     assert pdk.to_nm(0.15) == 150
     assert pdk.to_nm(4) == 4000

@@ -44,6 +44,12 @@ entry = "{ w = 0.42, l = 0.1502, fingers = 1 }"
 says = "qunit.switch.l"
 
 [[bad]]
+name = "w_a_tenth_of_a_picometre_off"
+device = "qunit.pair"
+entry = "{ w = 0.4200000001, l = 0.5, fingers = 1 }"
+says = "qunit.pair.w"
+
+[[bad]]
 name = "w_zero"
 device = "funit.cap"
 entry = "{ w = 0.0, l = 1.0, fingers = 1 }"

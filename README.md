@@ -16,7 +16,7 @@ The clone needs the tools below on PATH and sky130A under `$PDK_ROOT`. The Pytho
 
 The lock check of `signoff run` (also `signoff lock` alone) compares the clone's locked files, `signoff/biquad.limits.toml` and the locked rows of `signoff/pending`, with `../shared/lock`. The project's `shared` folder must therefore sit beside the clone, in the folder that holds it, for the lock to be compared. Without it signoff prints `N/A lock there is no ../shared/lock, so nothing was compared`, and the run says nothing about the locked limits.
 
-`make`, `make netlist` and `make layout` first remove every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), so a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `signoff` reads `build/` only.
+`make netlist` first removes every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), and `make layout` runs it before drawing, so both views always come from one sizing file and a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make all BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `make signoff`, `make test` and the two studies below read `build/` made from `design/biquad.toml`, so they refuse BUILD and SIZES (which would otherwise reach signoff's own fault builds through MAKEFLAGS). BUILD is never taken from the environment.
 
 Two studies run outside CI, each for a minute or two: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst), and `make compression` sweeps the integrator and Q-unit pairs for the large-signal shift of the oscillation frequency (doc/osc_compression.rst).
 
