@@ -80,7 +80,7 @@ def test_failed_build_leaves_no_views(target, tmp_path):
 
 def test_make_knows_every_cell():
     cell_line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("CELLS ="))
-    assert cell_line.split("=", 1)[1].split() == list(cells.CELLS) == list(netlist.CELLS)
+    assert cell_line.split("=", 1)[1].split() == list(cells.CELLS) == list(netlist.CELLS) == list(design.CELLS)
 
 
 # a wrong kit path

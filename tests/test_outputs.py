@@ -104,3 +104,13 @@ def test_one_stuck_view_takes_no_others_with_it(tmp_path, capsys):
     assert layout_main(["--out", str(out)]) == 2
     assert "qunit.gds" in capsys.readouterr().err
     assert [path for path in olds if path.exists() and path != stuck] == []
+
+
+def test_file_in_place_of_a_folder_takes_no_others_with_it(tmp_path, capsys):
+    out = tmp_path / "build"
+    olds = [path for path in layout_outputs(out) if path.parent.name != "gds"]
+    plant(olds)
+    (out / "gds").write_text("a file\n")
+    assert layout_main(["--out", str(out)]) == 2
+    assert "not a folder" in capsys.readouterr().err
+    assert [path for path in olds if path.exists()] == []
