@@ -43,10 +43,10 @@ layout: netlist
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 2; }
 	@test -f "$(PDK_ROOT)/$(MAGICRC)" || { echo "no Magic setup file $(PDK_ROOT)/$(MAGICRC); PDK_ROOT must hold sky130A" >&2; exit 2; }
 	kit="$$(cd "$(PDK_ROOT)" && pwd)" && cd $(BUILD)/mag && for cell in $(CELLS); do \
-	  PDK_ROOT="$$kit" magic -dnull -noconsole -rcfile "$$kit/$(MAGICRC)" ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 \
-	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic failed on $$cell" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \
-	  test -s ../gds/$$cell.gds \
-	    || { tail -n 20 ../$$cell.magic.log >&2; echo "magic wrote no GDS for $$cell; the lines above end $(BUILD)/$$cell.magic.log" >&2; rm -f $$cell.mag ../gds/$$cell.gds; exit 1; }; \
+	  { PDK_ROOT="$$kit" magic -dnull -noconsole -rcfile "$$kit/$(MAGICRC)" ../tcl/$$cell.tcl > ../$$cell.magic.log 2>&1 \
+	    && test -s ../gds/$$cell.gds; } \
+	    || { tail -n 20 ../$$cell.magic.log >&2; rm -f $$cell.mag ../gds/$$cell.gds; \
+	         echo "magic wrote no GDS for $$cell or exited with an error; the lines above end $(BUILD)/$$cell.magic.log" >&2; exit 1; }; \
 	done
 
 ringcheck: layout

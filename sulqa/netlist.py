@@ -42,7 +42,7 @@ def main(argv=None):
         outputs.clear(out, paths(out))
         sizes = design.load(args.sizes)
         texts = [render(cell, sizes) for cell in CELLS]
-        outputs.folder(out)
+        out.mkdir(parents=True, exist_ok=True)
         for path, text in zip(paths(out), texts):
             path.write_text(text)
     except (outputs.OutputError, design.SizingError, jinja2.TemplateError, KeyError, OSError) as error:

@@ -28,9 +28,3 @@ def clear(out, paths):
     if failures:
         raise OutputError("; ".join(failures))
 
-
-def folder(path):
-    try:
-        Path(path).mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise OutputError(f"cannot make the folder {path}: {error.strerror}") from None

@@ -54,7 +54,7 @@ def test_parallel_build(tmp_path):
     result = make("-j4", "all", f"BUILD={tmp_path}")
     assert result.returncode == 0, result.stdout + result.stderr
     assert all(path.stat().st_size > 0 for path in gds_files(tmp_path))
-    assert all((tmp_path / "netlist" / f"{cell}.spice").is_file() for cell in cells.CELLS)
+    assert all(path.is_file() for path in netlists(tmp_path))
 
 
 # a failed build leaves nothing for the next step
@@ -100,17 +100,29 @@ def test_wrong_pdk_root_is_named(root, tmp_path):
     assert [path for path in gds_files(tmp_path / "build") if path.exists()] == []
 
 
-def test_magic_log_tail_shown_when_no_gds(tmp_path):
-    # a stand-in for Magic that exits cleanly without writing a GDS
+def stand_in_magic(tmp_path, script):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
     fake = bin_dir / "magic"
-    fake.write_text("#!/bin/sh\necho 'stand-in magic: gds write skipped'\nexit 0\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(0o755)
-    result = make("layout", f"BUILD={tmp_path / 'build'}", env={"PATH": f"{bin_dir}:{os.environ['PATH']}"})
+    return {"PATH": f"{bin_dir}:{os.environ['PATH']}"}
+
+
+def test_magic_log_tail_shown_when_no_gds(tmp_path):
+    env = stand_in_magic(tmp_path, "echo 'stand-in magic: gds write skipped'\nexit 0\n")
+    result = make("layout", f"BUILD={tmp_path / 'build'}", env=env)
     assert result.returncode != 0
     assert "magic wrote no GDS for qunit" in result.stderr
     assert "stand-in magic: gds write skipped" in result.stdout + result.stderr
+
+
+def test_magic_error_after_writing_leaves_no_gds(tmp_path):
+    env = stand_in_magic(tmp_path, "echo 'stand-in magic: error after write'\necho x > ../gds/qunit.gds\nexit 3\n")
+    result = make("layout", f"BUILD={tmp_path / 'build'}", env=env)
+    assert result.returncode != 0
+    assert "stand-in magic: error after write" in result.stderr
+    assert [path for path in gds_files(tmp_path / "build") if path.exists()] == []
 
 
 def test_layout_renders_the_netlists_too(tmp_path):
