@@ -13,9 +13,9 @@ endif
 # signoff and the studies read build/ made from design/biquad.toml. Passing
 # BUILD or SIZES through to them would also reach signoff's own fault builds
 # by way of MAKEFLAGS, so they are refused here.
-ifneq ($(filter test signoff loadtime compression,$(MAKECMDGOALS)),)
+ifneq ($(filter test signoff loadtime compression tables,$(MAKECMDGOALS)),)
 ifneq ($(BUILD) $(SIZES),build design/biquad.toml)
-$(error $(filter test signoff loadtime compression,$(MAKECMDGOALS)) read build/ from design/biquad.toml, so run them without BUILD or SIZES)
+$(error $(filter test signoff loadtime compression tables,$(MAKECMDGOALS)) work from design/biquad.toml into build/ and the committed tables, so run them without BUILD or SIZES)
 endif
 endif
 
@@ -24,7 +24,7 @@ VIEWS = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(ce
 	$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json $(BUILD)/$(cell).magic.log)
 MAGICRC = sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clean-views netlist layout ringcheck loadtime compression test unit signoff clean
+.PHONY: all clean-views netlist layout ringcheck loadtime compression tables analysis test unit signoff clean
 
 all: netlist layout ringcheck
 
@@ -58,6 +58,17 @@ loadtime: all
 
 compression:
 	$(PYTHON) -m sulqa.compression
+
+# The hand analysis reads tables swept in ngspice at the fifteen corners, which
+# are committed beside it; `make tables` sweeps them again after a size change.
+WORKERS = 2
+tables:
+	$(PYTHON) -m sulqa.analysis.gmid --sizes $(SIZES) --workers $(WORKERS) --runs $(BUILD)/run/gmid
+	$(PYTHON) -m sulqa.compression --sizes $(SIZES) --workers $(WORKERS) --runs $(BUILD)/run/compression
+	$(PYTHON) -m sulqa.analysis.stacks --sizes $(SIZES) --workers $(WORKERS) --runs $(BUILD)/run/stacks
+
+analysis:
+	$(PYTHON) -m sulqa.analysis --sizes $(SIZES)
 
 unit: all
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,138 @@ Design review
 
 This page keeps the faults found in the biquad plan and what became of each. A case that held for the plan stays here with the test or run that covers it, and a case whose part is not built yet is also listed in ``signoff/pending`` as a ``miss:`` row until the part and its check land.
 
+Findings of the plan's reviews
+-------------------------------
+
+The plan was reviewed twice before any design work, and its page of findings lists 23 cases with the fix taken for each. The table gives what now covers each case in this project. Where the covering part is not built yet, the row names the part that brings it. The figures come from ``python3 -m sulqa.analysis`` (``make analysis``) on the committed ``design/biquad.toml`` and the tables in ``sulqa/analysis/tables/``, run on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 28 29
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - Q units moving f0 with the Q code
+     - serious
+     - Short-channel unit pair (0.42/0.25 um at 27.5 nA) in weak inversion with a long tail. One unit moves f0 by at most 0.016 % per code at any corner, against 0.06 %.
+     - ``budgets.q_code_move`` at the fifteen corners in ``tests/test_analysis.py``, with a case just past the limit in ``tests/test_budgets.py``; the unit's on and off capacitance comes from an AC run of the drawn cell (``qcell.csv``). qsweep's f0 per Q code and the tune bench come later.
+   * - 2
+     - A slow signal-path device that simulates well and fails on silicon
+     - serious
+     - Every doublet device, the unit, base and trim pairs have fT of at least ten times f0 at code 0 of their corner. The least ratio is 11.0 (``loss.big``). The input doublet was moved to 0.25 um for this.
+     - ``budgets.transition`` in ``tests/test_analysis.py``; ``tests/test_budgets.py::test_transition_just_past`` and the pick of the slowest device in either order
+   * - 3
+     - The tuning model reading points that no table holds, and the counted frequency against the small-signal f0
+     - serious
+     - The landing budget is computed with the counted shift per corner (rows 15 and 16 below). The model's tests come with the tuning model.
+     - the landing budget in ``tests/test_analysis.py``; the tuning model and the tune bench when built (``build:tuning_model``)
+   * - 4
+     - CI undercounted
+     - serious
+     - No change here. The timed CI run comes with the benches.
+     - the timed run in doc/flow_timing.rst, when the benches exist
+   * - 5
+     - A random noise check inside signoff
+     - serious
+     - The noise of the biquad at the Q = 20 code is computed here from the device tables. The trnoise check comes with the noise bench.
+     - ``make analysis`` prints the noise; the fixed-seed test comes with the noise bench (``build:bench:noise``)
+   * - 6
+     - A factor of 2 in the half-circuit convention
+     - moderate
+     - Every figure per half circuit. An AC run of a loop of two design doublets with one drawn unit, ideal tails, loads and capacitors, gives f0 within 0.07 % and the step of 1/Q within 3 % of the formulas.
+     - ``tests/test_integrator_ac.py``, which also fails on twice and half the step
+   * - 7
+     - The loss window admitting a failing design
+     - moderate
+     - The window is evaluated on D (loss less base) at every corner with the least and greatest unit.
+     - ``budgets.loss_window`` in ``tests/test_analysis.py``; cases just past both bounds and the picks in either order in ``tests/test_budgets.py``
+   * - 8
+     - A fault planted only in a netlist
+     - moderate
+     - Faults are patches of the sizing or generator path, rebuilt by signoff.
+     - signoff's fault check (cut_spacing, ring_gap); q_unit_double comes with the Q bank
+   * - 9
+     - A peak-reading fit failing near the threshold
+     - moderate
+     - The loop check already fits (b1 s + b0)/(s^2 + a1 s + a0) with a signed a1. The shared bench fit comes with ``sulqa.bench``.
+     - ``sulqa.analysis.stacks.fit_bandpass`` in ``tests/test_integrator_ac.py``; the bench's fit tests come with qsweep
+   * - 10
+     - CMRR near infinity on a symmetric netlist
+     - moderate
+     - Not a hand-analysis figure.
+     - the qsweep bench, when built
+   * - 11
+     - QTRIM reaching 5.6 units
+     - moderate
+     - The trim is a pair of the units' kind at two units' current, so its full range is 2.0 units at every corner.
+     - ``budgets.trim_range`` in ``tests/test_analysis.py`` and ``tests/test_budgets.py::test_trim_just_past``; the QTRIM = VDD point of qsweep comes later
+   * - 12
+     - The integrator tail starved at ss and -40 C
+     - minor
+     - An op-point run of every stack at every corner. The least Vds - Vdsat at ss -40 C is 133 mV (``input.tail``), against 50 mV. The tails carry 0.93 to 1.00 of their reference, and the budgets use those currents.
+     - ``headroom.csv`` and ``budgets.headroom`` in ``tests/test_analysis.py``; ``tests/test_stacks.py``
+   * - 13
+     - A negative supply figure, or IREF counted twice
+     - minor
+     - Magnitudes, IREF once. 36.6 uA at the Q = 20 code.
+     - ``tests/test_budgets.py::test_supply_counts_magnitudes_and_iref_once``; qsweep's idd_ua later
+   * - 14
+     - A retune time divided by a fitted damping near zero
+     - minor
+     - The retune time uses the design damping.
+     - ``tests/test_equations.py::test_time_constant_refuses_zero_and_negative_damping``
+   * - 15
+     - One count offset leaving half the range of the shift
+     - serious
+     - A loss of 0.44 gm_w with a base cell of 0.37 gm_w, so one unit of excess needs 1.9 % compression at most. The shift spread about one offset is at most 0.03 % at any corner, and the landing sum at most 0.31 % against 0.42 %.
+     - ``budgets.compression`` and ``budgets.landing`` in ``tests/test_analysis.py`` with cases just past each in ``tests/test_budgets.py``; the tune bench's rows later
+   * - 16
+     - The doublets' gate capacitance rising with amplitude
+     - serious
+     - The shift adds each node's effective input capacitance from an AC sweep of the doublets against bias (``doublet_cin.csv``). It adds at most 0.02 %.
+     - ``tests/test_compression.py``; the counted transient comes with the cells
+   * - 17
+     - Mismatch undoing the doublet's cancellation
+     - serious
+     - Not covered yet. The 30 mismatch samples of the shift come with the cells.
+     - the cells issue and an own tune row on the tt samples, when built
+   * - 18
+     - The fosc transient not fitting its budget
+     - serious
+     - Not a hand-analysis figure.
+     - the fosc bench and the timed CI run, when built (``build:bench:fosc``)
+   * - 19
+     - A ratio test on a shift designed near zero
+     - serious
+     - The estimate is absolute here. Its transient check comes with the cells.
+     - the cells' counted transient and the fosc bench, when built
+   * - 20
+     - Two rules for a search that stops oscillating
+     - minor
+     - One rule kept.
+     - the tuning-model tests, when built
+   * - 21
+     - A wrong unenhanced Q in the loss window
+     - minor
+     - D is shown at every corner with the Q at code 0 (12.1 to 16.3).
+     - ``make analysis``; ``tests/test_budgets.py`` window cases
+   * - 22
+     - 80 uS needing about 11.5 uA per doublet
+     - minor
+     - The supply budget takes every current from the sizing file. Each integrator doublet runs two 5.4 uA tails for 77 uS at 27 C.
+     - ``budgets.supply`` in ``tests/test_analysis.py``
+   * - 23
+     - Figures for the wrong doublet, and the cancellation claimed over corners
+     - minor
+     - The plan's page was corrected. Here the doublet ratio is chosen over the fifteen corners from describing functions (4.0 of 3.5 to 5.0).
+     - ``compression.choose_ratio`` in ``tests/test_compression.py``
+
+Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.69 ms, where the plan's 1.3 ms counts one crossing a period.
+
 Second review of the plan
 -------------------------
 

@@ -9,15 +9,38 @@ from sulqa import pdk
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "design" / "biquad.toml"
 
-# devices of each cell, as its template and layout read them
+# devices of each drawn cell, as its template and layout read them
 CELLS = {
     "qunit": ("pair", "tail", "switch", "source", "source_switch"),
     "funit": ("cap",),
 }
+
+# parts that the hand analysis sizes before their templates and layouts exist
+PARTS = {
+    "integrator": ("big", "small", "tail", "load"),
+    "loss": ("big", "small", "tail", "load"),
+    "input": ("big", "small", "tail", "load"),
+    "qbase": ("pair", "tail", "source"),
+    "trim": ("pair", "tail", "source"),
+    "mim": ("bp", "lp"),
+}
+TABLES = {**CELLS, **PARTS}
+
+# currents in uA: IREF, the tail of each pair, and each node's common-mode feedback
+CURRENTS = ("iref", "integrator", "loss", "input", "qunit", "qbase", "trim", "cmfb")
+
+# kit model of every device; the MIM plates are cap_mim_m3_1
+PFETS = {"qunit.source", "qunit.source_switch", "integrator.load", "loss.load", "input.load",
+         "qbase.source", "trim.source"}
 DEVICE_KEYS = ("w", "l", "fingers")
+
+# devices that only switch, and the F-bank MOScap, which the gm/ID tables leave out
+NOT_SWEPT = {"qunit.switch", "qunit.source_switch", "funit.cap"}
 
 # least drawn width a finger and gate length of the 1.8 V devices, nm
 LEAST = {"w": pdk.RULES["gate_width"], "l": pdk.RULES["poly_width"]}
+# least side of a MIM plate (capm.1), nm
+LEAST_MIM = {"w": 1000, "l": 1000}
 
 
 class SizingError(ValueError):
@@ -46,7 +69,7 @@ def size_nm(where, key, value):
         raise SizingError(f"{where}.{key} = {value} um is off the {pdk.GRID} nm grid") from None
 
 
-def check_device(where, values):
+def check_device(where, values, least=LEAST):
     if not isinstance(values, dict) or set(values) != set(DEVICE_KEYS):
         raise SizingError(f"{where} needs exactly w, l and fingers")
 
@@ -56,14 +79,14 @@ def check_device(where, values):
 
     width = size_nm(where, "w", values["w"])
     length = size_nm(where, "l", values["l"])
-    if length < LEAST["l"]:
-        raise SizingError(f"{where}.l = {values['l']} um is under the least gate length of {LEAST['l'] / 1000} um")
+    if length < least["l"]:
+        raise SizingError(f"{where}.l = {values['l']} um is under the least length of {least['l'] / 1000} um")
     if width % (fingers * pdk.GRID):
         raise SizingError(f"{where}.w = {values['w']} um does not split into {fingers} fingers "
                           f"on the {pdk.GRID} nm grid")
-    if width // fingers < LEAST["w"]:
+    if width // fingers < least["w"]:
         raise SizingError(f"{where}.w = {values['w']} um gives {width // fingers / 1000} um a finger, "
-                          f"under the least width of {LEAST['w'] / 1000} um")
+                          f"under the least width of {least['w'] / 1000} um")
 
 
 def load(path=DEFAULT):
@@ -81,9 +104,9 @@ def load(path=DEFAULT):
         raise SizingError(f"sizing file {name} is not TOML: {error}") from None
 
     for cell in sizes:
-        if cell not in CELLS:
-            raise SizingError(f"{name}: [{cell}] is not a cell of the netlist or the layout")
-    for cell, devices in CELLS.items():
+        if cell not in TABLES and cell != "bias":
+            raise SizingError(f"{name}: [{cell}] is not a cell or part of the biquad")
+    for cell, devices in TABLES.items():
         if cell not in sizes:
             raise SizingError(f"{name} has no [{cell}] table")
         table = sizes[cell]
@@ -95,5 +118,44 @@ def load(path=DEFAULT):
         for device in devices:
             if device not in table:
                 raise SizingError(f"{name}: [{cell}] has no {device}")
-            check_device(f"{name}: {cell}.{device}", table[device])
+            check_device(f"{name}: {cell}.{device}", table[device], LEAST_MIM if cell == "mim" else LEAST)
+    check_currents(name, sizes)
     return sizes
+
+
+def check_currents(name, sizes):
+    if "bias" not in sizes:
+        raise SizingError(f"{name} has no [bias] table")
+    table = sizes["bias"]
+    if not isinstance(table, dict):
+        raise SizingError(f"{name}: [bias] is not a table")
+    for key in table:
+        if key not in CURRENTS:
+            raise SizingError(f"{name}: [bias] has {key}, which is no current of the biquad")
+    for key in CURRENTS:
+        if key not in table:
+            raise SizingError(f"{name}: [bias] has no {key}")
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{name}: bias.{key} must be a positive number of uA, not {value!r}")
+
+
+def model(part, device):
+    """Kit device of one sizing entry."""
+    if part == "mim":
+        return "cap_mim_m3_1"
+    return "pfet_01v8" if f"{part}.{device}" in PFETS else "nfet_01v8"
+
+
+def transistors(sizes, skip=()):
+    """Each distinct (model, finger width, length) of the sizing file, in um, less the entries in skip."""
+    found = set()
+    for part, devices in TABLES.items():
+        for device in devices:
+            kind = model(part, device)
+            if kind == "cap_mim_m3_1" or f"{part}.{device}" in skip:
+                continue
+            size = sizes[part][device]
+            width = pdk.to_nm(size["w"]) // size["fingers"]
+            found.add((kind, width / 1000, pdk.to_nm(size["l"]) / 1000))
+    return sorted(found)

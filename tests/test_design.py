@@ -91,7 +91,7 @@ def test_default_file_is_shown_from_the_project_root():
 
 def test_default_sizes_load():
     sizes = design.load()
-    assert set(sizes) == set(design.CELLS)
+    assert set(sizes) == set(design.TABLES) | {"bias"}
 
 
 def test_sizing_file_that_is_not_utf8(tmp_path, capsys):

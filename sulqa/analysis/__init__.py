@@ -1,0 +1,1 @@
+"""Hand analysis of the biquad: equations, device tables and budgets."""
