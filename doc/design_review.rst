@@ -25,7 +25,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 2
      - A slow signal-path device that simulates well and fails on silicon
      - serious
-     - Every doublet device, the unit, base and trim pairs have fT of at least ten times f0 at code 0 of their corner. The least ratio is 11.0 (``loss.big``). The input doublet was moved to 0.25 um for this.
+     - Every doublet device, the unit, base and trim pairs have fT of at least ten times f0 at code 0 of their corner. The least ratio is 11.2 (``qunit.pair`` at ss_125). The input doublet was moved to 0.25 um for this.
      - ``budgets.transition`` in ``tests/test_analysis.py``; ``tests/test_budgets.py::test_transition_just_past`` and the pick of the slowest device in either order
    * - 3
      - The tuning model reading points that no table holds, and the counted frequency against the small-signal f0
@@ -80,7 +80,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 13
      - A negative supply figure, or IREF counted twice
      - minor
-     - Magnitudes, IREF once. 36.6 uA at the Q = 20 code.
+     - Magnitudes, IREF once. At most 36.7 uA at the Q = 20 code.
      - ``tests/test_budgets.py::test_supply_counts_magnitudes_and_iref_once``; qsweep's idd_ua later
    * - 14
      - A retune time divided by a fitted damping near zero
@@ -90,12 +90,12 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 15
      - One count offset leaving half the range of the shift
      - serious
-     - A loss of 0.44 gm_w with a base cell of 0.37 gm_w, so one unit of excess needs 1.9 % compression at most. The shift spread about one offset is at most 0.03 % at any corner, and the landing sum at most 0.31 % against 0.42 %.
+     - A loss of 0.46 to 0.47 gm_w with a base cell of 0.37 to 0.40 gm_w, so one unit of excess needs 1.86 % compression at most. The shift spread about one offset is at most 0.03 % at any corner, and the landing sum at most 0.29 % against 0.42 %.
      - ``budgets.compression`` and ``budgets.landing`` in ``tests/test_analysis.py`` with cases just past each in ``tests/test_budgets.py``; the tune bench's rows later
    * - 16
      - The doublets' gate capacitance rising with amplitude
      - serious
-     - The shift adds each node's effective input capacitance from an AC sweep of the doublets against bias (``doublet_cin.csv``). It adds at most 0.02 %.
+     - The shift adds each node's effective input capacitance from an AC sweep of the doublets against bias (``doublet_cin.csv``). It adds at most 0.016 %.
      - ``tests/test_compression.py``; the counted transient comes with the cells
    * - 17
      - Mismatch undoing the doublet's cancellation
@@ -120,7 +120,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 21
      - A wrong unenhanced Q in the loss window
      - minor
-     - D is shown at every corner with the Q at code 0 (12.1 to 16.3).
+     - D is shown at every corner with the Q at code 0 (11.1 to 14.9).
      - ``make analysis``; ``tests/test_budgets.py`` window cases
    * - 22
      - 80 uS needing about 11.5 uA per doublet
@@ -133,7 +133,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
      - The plan's page was corrected. Here the doublet ratio is chosen over the fifteen corners from describing functions (4.0 of 3.5 to 5.0).
      - ``compression.choose_ratio`` in ``tests/test_compression.py``
 
-Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.69 ms, where the plan's 1.3 ms counts one crossing a period.
+Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.70 ms, where the plan's 1.3 ms counts one crossing a period.
 
 Second review of the plan
 -------------------------

@@ -1,40 +1,56 @@
 Oscillation frequency and integrator compression
 ================================================
 
-The tuner counts the frequency of the filter while it oscillates at the first oscillating Q code, and the landing check compares the result with the small-signal f0. The oscillation grows until the Q bank has compressed enough that its negative conductance just equals the loss. With the start values of the loss (L = 0.08) and the Q unit (u = 0.0085), both relative to gm_w, an excess of 0.005 at the first oscillating code needs the Q bank's fundamental transconductance to drop by 0.005/0.085 = 5.9 %, and a full unit of excess needs a drop of 0.0085/0.0885 = 9.6 %.
+The tuner counts the frequency of the filter while it oscillates at the first oscillating Q code, and the landing check compares the result with the small-signal f0. The oscillation grows until the negative conductance of the base cell and the units on has compressed enough to equal the loss. With an excess e at that code and a loss L, both relative to gm_w, the Q pairs settle where
 
-BP and LP swing by the same amount at resonance, so both integrators see the same differential peak A as the Q bank. The oscillation then runs below the small-signal f0 by the integrators' compression at A, because the loop frequency is sqrt(gm1 gm2)/C. A chip tuned to count 10.7 MHz lands high by that amount once the tuner has backed off to a stable code.
+    (L + e) (1 - d_pair(A)) = L - s d_loss(A)
+
+with d(A) = 1 - N(A)/N(0) the drop of each cell's describing function at the differential amplitude A, and s = gm_q/gm_w the share of the loss that is the gm_q doublet. BP and LP swing by the same amount at resonance, so both integrators see A too. The loop then runs below the small-signal f0 by the integrators' drop at A, and by the rise of the doublets' gate capacitance with amplitude. A chip tuned to count 10.7 MHz lands high by that shift.
+
+A first study of plain device pairs (a 4/1 um integrator pair at 5 uA a device against the Q pair) found 2.1 to 4.7 % of shift over the corners, eight times the landing limit. That result moved the plan to doublet integrators, a large linear loss and an always-on base cell, which keep e/L under 2 %. The study's code was replaced by the one below.
 
 Testbench
 ---------
 
-``python3 -m sulqa.compression`` renders ``templates/pair_dc.sp.j2`` and sweeps two nfet_01v8 differential pairs in ngspice. Each pair has an ideal tail, both drains are held at 0.9 V, and the gates sit at 0.9 V plus and minus Vid/2, with Vid from -0.3 V to 0.3 V in 0.5 mV steps.
+``python3 -m sulqa.compression`` renders ``templates/pair_dc.sp.j2`` once a corner and runs it in ngspice. Each cell has ideal tails, both drains held at 0.9 V and the gates at 0.9 V plus and minus Vid/2.
 
-================  ======  ======  =====  ========================================
-pair              W (um)  L (um)  tail   size from
-================  ======  ======  =====  ========================================
-integrator input  4       1       10 uA  the budget's starting size
-Q unit            0.42    0.5     60 nA  ``qunit.pair`` in ``design/biquad.toml``
-================  ======  ======  =====  ========================================
+============  ====================================================  ===============
+cell          devices                                               tails
+============  ====================================================  ===============
+Q pair        ``qunit.pair``                                        ``bias.qunit``
+integrator    ``integrator.big`` and ``small``, pairs crossed       2 x ``bias.integrator``
+loss          ``loss.big`` and ``small``, pairs crossed             2 x ``bias.loss``
+candidates    the integrator with the big device 3.5 to 5 times the small
+============  ====================================================  ===============
 
-From a cubic spline through the differential drain current, the script takes the small-signal gm at Vid = 0 and the describing-function transconductance N(A) for A from 1 mV to 150 mV. It finds the Q pair amplitude at which N(A)/N(0) has dropped by 5.9 % and by 9.6 %, and gives the integrator pair's compression 1 - N(A)/N(0) at those amplitudes. That compression is the oscillation frequency shift. Beside it are two estimates for the integrator pair, both from its measured gm/ID: the square law 3A²/(32 Vov²) with Vov = 2 ID/gm, and the weak-inversion pair Itail tanh(Vid/2nVt) with nVt = ID/gm.
+A DC sweep of Vid from -0.3 V to 0.3 V in 0.5 mV steps gives each cell's gm and the drop of its describing function from 2 to 60 mV (``describing.csv``). An AC run at 10.7 MHz with Vid held at 0 to 80 mV gives the doublets' input capacitance per side (``doublet_cin.csv``). The capacitance is taken through the effective capacitance of a sine, (1/pi) times the integral of C(A sin t) cos^2 t over a period. The deck checks each cell's DC gm against a 1 kHz AC gm within 2 %.
 
-Note that this simulates the two device pairs alone with ideal tails. The integrator and the biquad are not built yet, so their degeneration, output conductance and common-mode feedback are not in these figures. We also take the loss as linear. If gm_q compresses as well, the Q bank must compress further and the amplitude will be larger still.
+``sulqa.analysis`` solves the balance above at every corner with that corner's loss, share and unit, for an excess of 0.1 to 1 unit, and reports the shift. It also evaluates every candidate ratio and picks the one whose worst spread about one count offset is least.
 
 Results
 -------
 
-The figures below come from ``python3 -m sulqa.compression``, run on 2026-12-20 with ngspice 45 over all fifteen corners (tt, ss, ff, sf and fs at -40, 27 and 125 C). The shift is largest at ss 125 C in both cases. At tt 27 C the integrator pair runs at gm/ID 16.0 and the Q pair at gm/ID 23.0.
+The figures come from ``python3 -m sulqa.compression`` and ``python3 -m sulqa.analysis``, run on 2026-12-20 on the committed sizes, at all fifteen corners. The Q pair runs at gm/ID 24.1 at tt and 27 C, so it compresses faster than the doublet.
 
-=========  ======  ===========  =========  ===========  ============
-corner     excess  Q pair A     shift      square law   weak inv.
-=========  ======  ===========  =========  ===========  ============
-tt 27 C    0.005   45.2 mV      2.23 %     1.22 %       3.12 %
-tt 27 C    0.0085  59.3 mV      3.81 %     2.10 %       5.22 %
-ss 125 C   0.005   59.3 mV      2.76 %     1.47 %       3.73 %
-ss 125 C   0.0085  77.7 mV      4.68 %     2.53 %       6.19 %
-=========  ======  ===========  =========  ===========  ============
+=========  ==========  ==============  ==============  =============  =============
+corner     doublet gm  drop at 20 mV   drop at 30 mV   C_in at 0 mV   C_in at 80 mV
+=========  ==========  ==============  ==============  =============  =============
+tt 27 C    80.1 uS     0.011 %         0.055 %         76.9 fF        80.5 fF
+tt -40 C   93.4 uS     0.039 %         0.137 %         80.2 fF        84.3 fF
+tt 125 C   63.9 uS     -0.013 %        -0.015 %        74.2 fF        76.9 fF
+=========  ==========  ==============  ==============  =============  =============
 
-The smallest shift over the corners is 2.09 % (ss -40 C, excess 0.005). Every corner is more than four times over the 0.5 % landing limit and eight times over the 0.25 % osc_shift stretch limit.
+The doublet's drop is cancelled to a few hundredths of a percent up to 30 mV and changes sign with temperature, which is why one ratio can only centre it. With the analysis's loss of 0.46 to 0.47 gm_w, the Q pairs settle at 6.3 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit. The shift is then -0.006 % to +0.052 % over the corners and the excess, of which the gate capacitance gives up to 0.016 %.
 
-The review case holds, and its figures of 0.7 % and 1.2 % are about three times too small. Two things add up. The Q pair is slower to compress than the case assumed (gm/ID 23 means nVt near 44 mV), so it settles at 45 mV rather than 34 mV. And the integrator pair, which is in moderate inversion at gm/ID 16, compresses about 1.8 times as much as the square law predicts at the same amplitude, though less than the tanh estimate. As sized, the Q bank does not limit the amplitude before the integrators compress.
+========  =========================  =====================  ================
+ratio     worst spread about offset  corner of the worst    note
+========  =========================  =====================  ================
+3.5       0.128 %
+4.0       0.029 %                    ss_m40                 the design's
+4.5       0.101 %
+5.0       0.191 %
+========  =========================  =====================  ================
+
+The count-target offset is 0.023 % for the shift, plus 0.022 % for the f0 move of backing off two Q codes. The landing budget in doc/analysis.rst carries the spread at each corner.
+
+These cells have ideal tails and no mismatch, and the loss is the cell's describing function with the output conductances taken as linear. The spread under mismatch, which the plan's second review found at 0.20 % sigma for a larger doublet, and the counted transient that checks the estimate, come with the cells.

@@ -44,6 +44,12 @@ def test_landing_terms_are_printed_one_by_one(result, capsys):
         assert term in section
 
 
+def test_the_design_doublet_ratio_is_the_chosen_one(result):
+    evaluated, _ = result
+    assert evaluated["ratio"] == pytest.approx(evaluated["design_ratio"])
+    assert len(evaluated["ratio_spreads"]) >= 3
+
+
 # second calculations
 
 @pytest.mark.parametrize("part", ["integrator", "loss"])

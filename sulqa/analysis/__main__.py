@@ -58,6 +58,9 @@ def evaluate(sizes, tables, names):
         row["shifts"] = cases
         shifts[name] = [case["pct"] / 100 for case in cases]
     offset, spread = compression.offset_and_spread(shifts)
+    cases = {name: (row["loss"], row["share"], row["unit"], row["c_bp_land"], row["c_lp_land"])
+             for name, row in rows.items()}
+    chosen, spreads = compression.choose_ratio(tables.shift, cases)
     mean_backoff, residue = budgets.backoff_residue({name: row["backoff"] for name, row in rows.items()})
     terms = {}
     for name, row in rows.items():
@@ -85,7 +88,8 @@ def evaluate(sizes, tables, names):
         "area": budgets.area(area),
     }
     return {"rows": rows, "terms": terms, "offset": offset, "mean_backoff": mean_backoff, "checks": checks,
-            "headroom": headroom_rows, "area": area}
+            "headroom": headroom_rows, "area": area, "ratio": chosen, "ratio_spreads": spreads,
+            "design_ratio": sizes["integrator"]["big"]["w"] / sizes["integrator"]["small"]["w"]}
 
 
 def finger_area(size, count=1):
@@ -168,6 +172,9 @@ def report(result, names, every):
         out.append(line)
     out.append(f"count-target offset: {percent(result['offset'])} % shift plus {percent(result['mean_backoff'])} % "
                f"back-off move")
+    spreads = ", ".join(f"{ratio:g}: {spread:.4f} %" for ratio, spread in sorted(result["ratio_spreads"].items()))
+    out.append(f"doublet ratio: the design's {result['design_ratio']:g}, least worst spread at {result['ratio']:g} "
+               f"({spreads})")
 
     out.append("")
     out.append("landing budget (%)")

@@ -1,0 +1,121 @@
+Hand analysis
+=============
+
+The biquad is sized on paper before any of its cells are drawn, so that every budget of the plan is met at the fifteen corners by computation rather than by hope. ``python3 -m sulqa.analysis`` (``make analysis``) reads ``design/biquad.toml`` and the tables in ``sulqa/analysis/tables/`` and prints each budget at every corner. It exits 1 when a budget fails and 2 when an input is missing, garbled or made from other sizes. Every figure on this page comes from that command, run on 2026-12-20 on the committed sizes and tables, unless the text names another run.
+
+The design
+----------
+
+Everything is written per half circuit: device transconductance, and capacitance from one net to the virtual ground. A floating capacitor counts twice per side, and a cross-coupled pair of device transconductance g presents -g per side.
+
+The two integrators and the loss gm_q are multi-tanh doublets. Each is two nfet pairs of 4 um fingers at 0.5 um, eight fingers against two (a width ratio of 4), crossed so that their offsets cancel, with a pfet load per output. The Q unit is a 0.42/0.25 um cross-coupled pair at 27.5 nA a device, and the base cell and the trim are the same pair repeated 46 and 2 times at the same current density.
+
+============  =====================================  ===========  ============================
+part          devices                                tail         role
+============  =====================================  ===========  ============================
+integrator    big 32/0.5 (8 fingers), small 8/0.5    2 x 5.4 uA   gm_w1 and gm_w2, 77 uS at tt
+loss          big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.445 gm_w
+input         big 1.68/0.25 (4 fingers), small 0.42  2 x 0.27 uA  gm_in, near gm_w / 20
+qunit         pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0083
+qbase         46 units                               2.53 uA      cancels most of the loss
+trim          2 units                                0.11 uA      QTRIM at VDD
+============  =====================================  ===========  ============================
+
+Each node carries a floating cap_mim_m3_1 made of two plates laid in opposite senses (165 fF on BP and 237 fF on LP), and an F bank of 127 units of two 0.76/1 um MOScaps.
+
+How the figures are made
+------------------------
+
+Three generators sweep the kit's models in ngspice at every corner of ``signoff/biquad.limits.toml`` and write the tables, each headed by the generator and the sizes it was made from (``make tables``, about four minutes with two workers).
+
+``python3 -m sulqa.analysis.gmid`` sweeps one finger of every transistor geometry in the sizing file (switches and the MOScap left out), nfets at VDS = 0.5 V and pfets at 0.9 V with the source on its rail, and resamples gm/ID, gds/ID, Vdsat, the gate, gate-drain and drain-body capacitances and fT onto a grid of current density (1e-9 to 1e-5 A/um for nfets, to 3.2e-6 A/um for pfets, four points a decade). It also measures the MOScap on and off and the MIM plates by AC at 10.7 MHz.
+
+``python3 -m sulqa.compression`` runs the DC transfer of the Q pair and of the two doublets with ideal tails, giving each cell's gm and the drop of its describing function up to 60 mV, and the doublets' input capacitance against differential bias by AC. See doc/osc_compression.rst.
+
+``python3 -m sulqa.analysis.stacks`` finds the op point of every stack with its bias mirror, the drawn Q unit's admittance on and off by AC, and the damping of a loop of two design doublets with no loss of its own, which gives the loss taken by the integrators' excess phase.
+
+The analysis takes gm of the doublets from their DC transfer and gm of the Q pairs from the drawn unit's op point, each times its tail mirror's measured ratio. The gm/ID tables hold the source on its rail, which reads those gm 1 to 7 % low against the cells, whose sources sit near 0.3 V. The table figures are kept beside the cell figures, and ``tests/test_analysis.py`` holds the two within 5 % for the doublets and 7 % for the pairs.
+
+Loss window and Q codes
+-----------------------
+
+The loss L is gm_q plus the output conductance of every transconductor on both nodes, less the excess-phase loss. D, the inverse Q at code 0, is L less the base. Each code adds one unit u.
+
+=================  =================  ==================================
+figure             range over corners  limit
+=================  =================  ==================================
+L (gm_w)           0.461 to 0.469
+excess phase       0.028 to 0.038      read from the loop run
+base (gm_w)        0.371 to 0.398
+D                  0.067 to 0.090      Q of 11.1 to 14.9 at code 0
+u                  0.0081 to 0.0087
+16 u_min - D_max   0.039               at least 2 u_max = 0.0173
+D_min              0.067               at least 1/22 + u_max = 0.0541
+u / L              1.86 % at sf_m40    at most 2 %
+=================  =================  ==================================
+
+The excess-phase loss is larger than the gate-drain zero alone would give. One doublet driven alone with its outputs held lags by 0.019 rad at tt and 27 C, so two of them would take 0.038 of damping, against the 0.031 the loop shows. In the loop part of the gate-drain current returns through the input node, and the test ``tests/test_excess_phase.py`` holds the two within 35 %.
+
+Capacitance and the F codes
+---------------------------
+
+At F code 0, BP carries 894 to 929 fF per side and LP 792 to 812 fF. Of BP at tt and -40 C, the MIM gives 332 fF, the F bank's units off 175 fF, the base 124 fF, the doublets' gates 120 fF, the Q bank off 75 fF, the doublets' drains 37 fF, and the 20 fF load, an estimate of 30 fF of wiring and 5 fF for the common-mode sense. The wiring and sense are estimates until the layout is extracted.
+
+=========================  =============================  ========================
+figure                     worst corner                   limit
+=========================  =============================  ========================
+f0 at code 0               11.59 MHz at fs_125 (+8.3 %)    above 10.7 MHz by 3 %
+f0 at code 127             9.80 MHz at sf_m40 (-8.4 %)     below 10.7 MHz by 3 %
+F step                     0.535 % at sf_m40               at most 0.55 %
+f0 move per Q code         0.016 % at ss_m40               at most 0.06 %
+fT over f0 at code 0       11.2 (qunit.pair, ss_125)       at least 10
+=========================  =============================  ========================
+
+The F step is greatest at code 0, where the capacitance is least, and a unit is one unit at every code, so the MSB transition steps by one unit like the others. The mismatch of the binary groups is not in this figure.
+
+Landing budget
+--------------
+
+The tuner lands high by the counted shift and by the f0 move of backing off two Q codes, and one count-target offset takes out the mean of each: 0.023 % of shift and 0.022 % of back-off move. The landing error at each corner is half the F step at the landing code, the count resolution, what the back-off move leaves about its mean, and the spread of the shift about its offset over an excess of 0.1 to 1 unit.
+
+==============  ==========  =====  ==========  ============  =======
+corner          half step   count  back-off    shift spread  sum
+==============  ==========  =====  ==========  ============  =======
+tt_m40          0.173 %     0.02   0.001 %     0.028 %       0.222 %
+tt_27           0.195 %     0.02   0.000 %     0.021 %       0.237 %
+tt_125          0.236 %     0.02   0.002 %     0.028 %       0.287 %
+ss_125          0.235 %     0.02   0.004 %     0.027 %       0.286 %
+ff_125          0.237 %     0.02   0.000 %     0.029 %       0.286 %
+==============  ==========  =====  ==========  ============  =======
+
+At every corner at 125 C the sum lies between 0.285 and 0.287 %, and at 27 C between 0.236 and 0.238 %.
+
+The largest sum is 0.287 % (tt_125) against 0.42 %, which leaves 0.13 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 19.7 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
+
+The counted shift itself runs from -0.006 % to +0.052 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.016 % of it. The Q pairs settle at 6 to 29 mV.
+
+Supply, headroom, trim and area
+-------------------------------
+
+At the Q = 20 code the supply is 36.7 uA at most (ss_125) against 60 uA: 21.6 for the integrators, 4.8 for gm_q, 0.54 for gm_in, 2.53 for the base, 0.17 to 0.28 for the Q bank, 3 for the common-mode feedback of both nodes (an estimate of 1.5 uA a node), 3 for three bias branches at IREF and 1 for IREF itself. The feedback and bias cells are not sized yet.
+
+At ss and -40 C the least Vds - Vdsat is 133 mV (``input.tail``) against 50 mV. The tails run at 0.93 to 1.00 of their reference because the reference diode sits at its Vgs and the tail near 0.24 V, and the budgets take those currents.
+
+The trim is two units at every corner because it is the unit's pair at twice the unit's current.
+
+The area estimate counts each finger as its width plus 0.6 um by its length plus 0.6 um, three times that for the arrays, dummies and routing, and 1.3 times the MIM plates. It comes to 9,600 um2 against 50,000 um2. The guard rings and the cells not yet sized are not in it, so only the layout's own figure counts.
+
+Noise
+-----
+
+The differential noise at BP at the Q = 20 code, integrated over all frequencies, is 663 to 1008 uV rms over the corners (839 uV at tt and 27 C). Drain noise is taken as 4 k T gamma gm with gamma from n/2 in weak inversion to 2n/3 in strong inversion. The integrators give 69 %, gm_q 16 %, the base 12 to 13 % and the Q bank about 1 %, so the loss and base cost about 1.4 dB against integrators alone.
+
+The thesis's worked example
+---------------------------
+
+``tests/test_equations.py`` recomputes the thesis's example (section 4.3): Q = 50 for a 10 MHz bandwidth at 500 MHz gives a damping of 0.01 and a time constant of 31.8 ns, and equation 9 gives 2.24 ms. Equation 10 is read from the garbled copy as C_crit = sqrt(2) / (2 Q_eff w0^2 L), which gives 0.224 pF for the two-pole design against the thesis's 0.18 pF (a ratio of 0.80). The test prints both and asserts nothing on them.
+
+What is not in the analysis
+---------------------------
+
+The common-mode feedback, the bias distribution and the drivers of the banks are not sized, so their currents, capacitance and noise enter as the estimates above. The shift estimate rests on cells with ideal tails, and mismatch of the doublets and the base is not in it. The counted transient that checks it, and the 30 mismatch samples, come with the cells.
