@@ -14,9 +14,9 @@ The two integrators and the loss gm_q are multi-tanh doublets. Each is two nfet 
 part          devices                                tail         role
 ============  =====================================  ===========  ============================
 integrator    big 32/0.5 (8 fingers), small 8/0.5    2 x 5.4 uA   gm_w1 and gm_w2, 77 uS at tt
-loss          big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.445 gm_w
+loss          big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.447 gm_w
 input         big 1.68/0.25 (4 fingers), small 0.42  2 x 0.27 uA  gm_in, near gm_w / 20
-qunit         pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0083
+qunit         pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0081
 qbase         46 units                               2.53 uA      cancels most of the loss
 trim          2 units                                0.11 uA      QTRIM at VDD
 ============  =====================================  ===========  ============================
@@ -48,10 +48,10 @@ L (gm_w)           0.461 to 0.469
 excess phase       0.028 to 0.038      read from the loop run
 base (gm_w)        0.371 to 0.398
 D                  0.067 to 0.090      Q of 11.1 to 14.9 at code 0
-u                  0.0081 to 0.0087
-16 u_min - D_max   0.039               at least 2 u_max = 0.0173
-D_min              0.067               at least 1/22 + u_max = 0.0541
-u / L              1.86 % at sf_m40    at most 2 %
+u                  0.0078 to 0.0084   the drawn cell's step, 3 % under its pair's gm
+16 u_min - D_max   0.035               at least 2 u_max = 0.0168
+D_min              0.067               at least 1/22 + u_max = 0.0539
+u / L              1.81 % at sf_m40    at most 2 %
 =================  =================  ==================================
 
 The excess-phase loss is larger than the gate-drain zero alone would give. One doublet driven alone with its outputs held lags by 0.019 rad at tt and 27 C, so two of them would take 0.038 of damping, against the 0.031 the loop shows. In the loop part of the gate-drain current returns through the input node, and the test ``tests/test_excess_phase.py`` holds the two within 35 %.
@@ -76,23 +76,23 @@ The F step is greatest at code 0, where the capacitance is least, and a unit is 
 Landing budget
 --------------
 
-The tuner lands high by the counted shift and by the f0 move of backing off two Q codes, and one count-target offset takes out the mean of each: 0.023 % of shift and 0.022 % of back-off move. The landing error at each corner is half the F step at the landing code, the count resolution, what the back-off move leaves about its mean, and the spread of the shift about its offset over an excess of 0.1 to 1 unit.
+The tuner lands high by the counted shift and by the f0 move of backing off two Q codes, and one count-target offset takes out the mean of each: 0.022 % of shift and 0.022 % of back-off move. The landing error at each corner is half the F step at the landing code, the count resolution, what the back-off move leaves about its mean, and the spread of the shift about its offset over an excess of 0.1 to 1 unit.
 
 ==============  ==========  =====  ==========  ============  =======
 corner          half step   count  back-off    shift spread  sum
 ==============  ==========  =====  ==========  ============  =======
-tt_m40          0.173 %     0.02   0.001 %     0.028 %       0.222 %
-tt_27           0.195 %     0.02   0.000 %     0.021 %       0.237 %
-tt_125          0.236 %     0.02   0.002 %     0.028 %       0.287 %
-ss_125          0.235 %     0.02   0.004 %     0.027 %       0.286 %
-ff_125          0.237 %     0.02   0.000 %     0.029 %       0.286 %
+tt_m40          0.173 %     0.02   0.001 %     0.027 %       0.221 %
+tt_27           0.195 %     0.02   0.000 %     0.021 %       0.236 %
+tt_125          0.236 %     0.02   0.002 %     0.027 %       0.286 %
+ss_125          0.235 %     0.02   0.004 %     0.026 %       0.285 %
+ff_125          0.237 %     0.02   0.000 %     0.028 %       0.285 %
 ==============  ==========  =====  ==========  ============  =======
 
-At every corner at 125 C the sum lies between 0.285 and 0.287 %, and at 27 C between 0.236 and 0.238 %.
+At every corner at 125 C the sum lies between 0.285 and 0.286 %, and at 27 C between 0.235 and 0.238 %.
 
-The largest sum is 0.287 % (tt_125) against 0.42 %, which leaves 0.13 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 19.7 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
+The largest sum is 0.286 % (tt_125) against 0.42 %, which leaves 0.13 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 19.7 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
 
-The counted shift itself runs from -0.006 % to +0.052 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.016 % of it. The Q pairs settle at 6 to 29 mV.
+The counted shift itself runs from -0.006 % to +0.050 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.016 % of it. The Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit.
 
 Supply, headroom, trim and area
 -------------------------------
@@ -108,7 +108,7 @@ The area estimate counts each finger as its width plus 0.6 um by its length plus
 Noise
 -----
 
-The differential noise at BP at the Q = 20 code, integrated over all frequencies, is 663 to 1008 uV rms over the corners (839 uV at tt and 27 C). Drain noise is taken as 4 k T gamma gm with gamma from n/2 in weak inversion to 2n/3 in strong inversion. The integrators give 69 %, gm_q 16 %, the base 12 to 13 % and the Q bank about 1 %, so the loss and base cost about 1.4 dB against integrators alone.
+The differential noise at BP at the Q = 20 code, integrated over all frequencies, is 675 to 1030 uV rms over the corners (830 uV at tt and 27 C). Drain noise is taken as 4 k T gamma gm with gamma from n/2 in weak inversion to 2n/3 in strong inversion. The integrators give 69 %, gm_q 16 %, the base 12 to 13 % and the Q bank about 1 %, so the loss and base cost about 1.4 dB against integrators alone.
 
 The thesis's worked example
 ---------------------------

@@ -6,7 +6,7 @@ This page keeps the faults found in the biquad plan and what became of each. A c
 Findings of the plan's reviews
 -------------------------------
 
-The plan was reviewed twice before any design work, and its page of findings lists 23 cases with the fix taken for each. The table gives what now covers each case in this project. Where the covering part is not built yet, the row names the part that brings it. The figures come from ``python3 -m sulqa.analysis`` (``make analysis``) on the committed ``design/biquad.toml`` and the tables in ``sulqa/analysis/tables/``, run on 2026-12-20.
+The plan's page of findings lists 23 cases from two turns of review before any design work, with the fix taken for each. The table gives what now covers each case in this project. Where the covering part is not built yet, the row names the part that brings it. The figures come from ``python3 -m sulqa.analysis`` (``make analysis``) on the committed ``design/biquad.toml`` and the tables in ``sulqa/analysis/tables/``, run on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 15
      - One count offset leaving half the range of the shift
      - serious
-     - A loss of 0.46 to 0.47 gm_w with a base cell of 0.37 to 0.40 gm_w, so one unit of excess needs 1.86 % compression at most. The shift spread about one offset is at most 0.03 % at any corner, and the landing sum at most 0.29 % against 0.42 %.
+     - A loss of 0.46 to 0.47 gm_w with a base cell of 0.37 to 0.40 gm_w, so one unit of excess needs 1.81 % compression at most. The shift spread about one offset is at most 0.03 % at any corner, and the landing sum at most 0.29 % against 0.42 %.
      - ``budgets.compression`` and ``budgets.landing`` in ``tests/test_analysis.py`` with cases just past each in ``tests/test_budgets.py``; the tune bench's rows later
    * - 16
      - The doublets' gate capacitance rising with amplitude
@@ -130,7 +130,7 @@ The plan was reviewed twice before any design work, and its page of findings lis
    * - 23
      - Figures for the wrong doublet, and the cancellation claimed over corners
      - minor
-     - The plan's page was corrected. Here the doublet ratio is chosen over the fifteen corners from describing functions (4.0 of 3.5 to 5.0).
+     - The plan's page was corrected. Here the doublet ratio is chosen over the fifteen corners from describing functions (4.0 of 3.5 to 5.0, by its worst spread of 0.028 % against 0.098 % and more).
      - ``compression.choose_ratio`` in ``tests/test_compression.py``
 
 Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.70 ms, where the plan's 1.3 ms counts one crossing a period.

@@ -40,17 +40,17 @@ tt -40 C   93.4 uS     0.039 %         0.137 %         80.2 fF        84.3 fF
 tt 125 C   63.9 uS     -0.013 %        -0.015 %        74.2 fF        76.9 fF
 =========  ==========  ==============  ==============  =============  =============
 
-The doublet's drop is cancelled to a few hundredths of a percent up to 30 mV and changes sign with temperature, which is why one ratio can only centre it. With the analysis's loss of 0.46 to 0.47 gm_w, the Q pairs settle at 6.3 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit. The shift is then -0.006 % to +0.052 % over the corners and the excess, of which the gate capacitance gives up to 0.016 %.
+The doublet's drop is cancelled to a few hundredths of a percent up to 30 mV and changes sign with temperature, which is why one ratio can only centre it. With the analysis's loss of 0.46 to 0.47 gm_w, the Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit. The shift is then -0.006 % to +0.050 % over the corners and the excess, of which the gate capacitance gives up to 0.016 %.
 
 ========  =========================  =====================  ================
 ratio     worst spread about offset  corner of the worst    note
 ========  =========================  =====================  ================
-3.5       0.128 %
-4.0       0.029 %                    ss_m40                 the design's
-4.5       0.101 %
-5.0       0.191 %
+3.5       0.124 %
+4.0       0.028 %                    ss_m40                 the design's
+4.5       0.098 %
+5.0       0.186 %
 ========  =========================  =====================  ================
 
-The count-target offset is 0.023 % for the shift, plus 0.022 % for the f0 move of backing off two Q codes. The landing budget in doc/analysis.rst carries the spread at each corner.
+The count-target offset is 0.022 % for the shift, plus 0.022 % for the f0 move of backing off two Q codes. The landing budget in doc/analysis.rst carries the spread at each corner.
 
 These cells have ideal tails and no mismatch, and the loss is the cell's describing function with the output conductances taken as linear. The spread under mismatch, which the plan's second review found at 0.20 % sigma for a larger doublet, and the counted transient that checks the estimate, come with the cells.

@@ -1,11 +1,10 @@
-import math
 import re
 
 import pytest
 
-from sulqa import compression, corners, design
+from sulqa import corners, design
 from sulqa.analysis import __main__ as analysis
-from sulqa.analysis import budgets, model, stacks
+from sulqa.analysis import budgets, model
 
 EVERY = corners.load()
 NAMES = list(EVERY)
@@ -74,11 +73,12 @@ def test_pair_gm_from_device_tables_against_the_drawn_cell(result, cell):
         assert figures["gm_table"] == pytest.approx(figures["gm"], rel=0.07), name
 
 
-def test_unit_conductance_against_the_drawn_cell(result):
-    """The cell's measured per-side conductance against its pair device's gm (g_side near -gm)."""
+def test_unit_conductance_against_its_pair_gm(result):
+    """The drawn cell's step of per-side conductance against its pair device's gm (g_side near -gm)."""
     evaluated, _ = result
     for name, row in evaluated["rows"].items():
-        assert row["unit"] == pytest.approx(row["unit_cell"], rel=0.05), name
+        assert row["unit"] == pytest.approx(row["unit_gm"], rel=0.05), name
+        assert row["unit"] < row["unit_gm"], name
 
 
 def test_q_code_move_against_the_drawn_cell(result):

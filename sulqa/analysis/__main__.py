@@ -137,12 +137,12 @@ def report(result, names, every):
 
     out.append("loss window (relative to gm_w)")
     out.append(f"{'corner':<8} {'gm_w uS':>8} {'gm_q':>7} {'g_out':>7} {'excess':>7} {'loss':>7} {'base':>7} "
-               f"{'D':>7} {'Q0':>6} {'unit':>8} {'cell':>8} {'u/L %':>6}")
+               f"{'D':>7} {'Q0':>6} {'unit':>8} {'pair gm':>8} {'u/L %':>6}")
     for name in names:
         row = rows[name]
         out.append(f"{name:<8} {row['gm_w'] * 1e6:8.2f} {row['share']:7.4f} {row['g_bp'] + row['g_lp']:7.4f} "
                    f"{row['excess']:7.4f} {row['loss']:7.4f} {row['base']:7.4f} {row['window']:7.4f} "
-                   f"{1 / row['window']:6.2f} {row['unit']:8.5f} {row['unit_cell']:8.5f} "
+                   f"{1 / row['window']:6.2f} {row['unit']:8.5f} {row['unit_gm']:8.5f} "
                    f"{100 * row['unit'] / row['loss']:6.3f}")
 
     out.append("")

@@ -16,7 +16,7 @@ from sulqa.analysis import tables
 from sulqa.analysis.tables import TableError
 
 GENERATOR = "python3 -m sulqa.analysis.gmid"
-RUNS = Path("/tmp/gmid/run")
+RUNS = Path("build/run/gmid")
 MODELS = ("nfet_01v8", "pfet_01v8")
 FILES = {
     "nfet_01v8": "gmid_nfet.csv",

@@ -1,13 +1,10 @@
 """Per-corner small-signal figures of the biquad, from the sizing file and the generated tables."""
 
-import math
 from dataclasses import dataclass
 
-from sulqa import compression, design
+from sulqa import compression
 from sulqa.analysis import budgets, gmid, stacks
-
-K = 1.380649e-23
-Q_E = 1.602176634e-19
+from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
 
 # each output net carries 20 fF to VSS under the operating conditions
 LOAD = 20e-15
@@ -49,9 +46,8 @@ def load(sizes):
 def device(tables, corner, kind, size, current):
     """gmid.device with the slope factor n of that geometry added, from its deepest grid point."""
     figures = gmid.device(tables.devices, corner, kind, size, current)
-    low = gmid.GRID[kind][0] if isinstance(gmid.GRID, dict) else gmid.GRID[0]
-    deep = gmid.device(tables.devices, corner, kind, size, low * size["w"] * (1 + 1e-9))
-    vt = K * (corner_temp(tables, corner) + 273.15) / Q_E
+    deep = gmid.device(tables.devices, corner, kind, size, gmid.GRID[kind][0] * size["w"] * (1 + 1e-9))
+    vt = K * (corner_temp(tables, corner) + ZERO_CELSIUS) / Q_E
     figures["n"] = 1 / (deep["gm_id"] * vt)
     return figures
 
@@ -195,9 +191,10 @@ def corner_figures(tables, sizes, corner):
         "g_lp": g_lp / gm_w,
         "excess": excess,
         "base": base["gm"] / gm_w,
-        "unit": unit["gm"] / gm_w,
-        "unit_cell": -qcell["on"]["g"] / gm_w,
-        "trim": trim["gm"] / gm_w,
+        # a code adds the unit cell's whole conductance, its pair's gm less its own output conductance
+        "unit": -stacks.unit_step(qcell)["g"] / gm_w,
+        "unit_gm": unit["gm"] / gm_w,
+        "trim": trim["gm"] / unit["gm"] * -stacks.unit_step(qcell)["g"] / gm_w,
         "c_bp": sum(c_bp.values()),
         "c_lp": sum(c_lp.values()),
         "c_bp_parts": c_bp,
@@ -240,7 +237,7 @@ def drain_noise(device, temp):
     gamma runs from n/2 in weak inversion to 2n/3 in strong inversion, with the
     inversion read from gm/ID against its weak-inversion bound 1/(n Vt).
     """
-    thermal = K * (temp + 273.15)
+    thermal = K * (temp + ZERO_CELSIUS)
     vt = thermal / Q_E
     n = device["n"]
     weak = min(1.0, device["gm_id"] * n * vt)
