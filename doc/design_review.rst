@@ -151,9 +151,9 @@ Three cases were raised by reading the plan and the specification. Each was chec
      - covered by
    * - 1
      - The tuner counts the frequency of a compressed oscillation, while the landing check reads small-signal f0. The case held and is worse than stated. The integrator pair (W 4 um, L 1 um, 5 uA per device) compresses by 2.23 % at tt 27 C at the amplitude where the Q-unit pair has dropped by 5.9 %, and by 2.09 to 4.68 % over the fifteen corners and the two excess cases (0.005 and one full unit), against 0.5 %. The Q pair runs at gm/ID 23, so it settles at 45 to 78 mV rather than the 34 mV assumed, and the integrator pair in moderate inversion compresses 1.8 times the square-law estimate.
-     - still open (listed)
-     - The landing budget carries a fourth term, the counted-frequency shift, taken from ``make compression`` at the worst corner and at the smallest first-oscillating Q code over the corners (finding C below). The integrator and Q-bank design must bring that term inside the budget within the 60 uA supply (finding B).
-     - ``make compression`` and doc/osc_compression.rst; pending row ``miss:review2_osc_compression``
+     - narrowed, still listed
+     - The landing budget carries the counted-frequency shift as a term. With the doublet integrators, the loss of 0.46 gm_w and the base cell, the hand analysis puts the shift at -0.006 to +0.050 % over the corners for 0.1 to 1 unit of excess, and its spread about one count offset at 0.028 % at most, within 36.7 uA. The estimate rests on cells with ideal tails and no mismatch, so the row stays until the counted transient of the cells checks it.
+     - ``make analysis``, doc/analysis.rst and doc/osc_compression.rst; pending row ``miss:review2_osc_compression``
    * - 2
      - The F search can stop the oscillation it measures. The Q code is found once at F code 64, and excess phase, which raises Q in proportion to f0, is smaller near the target code, so the chosen code can stop oscillating and the model ends in an error. The mechanism holds. With an F unit of 0.75 % of the code-0 capacitance, f0 near F code 110 is about 10 % below F code 64, not 15 % (finding G).
      - not built yet
