@@ -10,16 +10,16 @@ Everything is written per half circuit: device transconductance, and capacitance
 
 The two integrators and the loss gm_q are multi-tanh doublets. Each is two nfet pairs of 4 um fingers at 0.5 um, eight fingers against two (a width ratio of 4), crossed so that their offsets cancel, with a pfet load per output. The Q unit is a 0.42/0.25 um cross-coupled pair at 27.5 nA a device, and the base cell and the trim are the same pair repeated 46 and 2 times at the same current density.
 
-============  =====================================  ===========  ============================
-part          devices                                tail         role
-============  =====================================  ===========  ============================
-integrator    big 32/0.5 (8 fingers), small 8/0.5    2 x 5.4 uA   gm_w1 and gm_w2, 77 uS at tt
-loss          big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.447 gm_w
-input         big 1.68/0.25 (4 fingers), small 0.42  2 x 0.27 uA  gm_in, near gm_w / 20
-qunit         pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0081
-qbase         46 units                               2.53 uA      cancels most of the loss
-trim          2 units                                0.11 uA      QTRIM at VDD
-============  =====================================  ===========  ============================
+==========  =====================================  ===========  ============================
+part        devices                                tail         role
+==========  =====================================  ===========  ============================
+integrator  big 32/0.5 (8 fingers), small 8/0.5    2 x 5.4 uA   gm_w1 and gm_w2, 77 uS at tt
+loss        big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.447 gm_w
+input       big 1.68/0.25 (4 fingers), small 0.42  2 x 0.27 uA  gm_in, near gm_w / 20
+qunit       pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0081
+qbase       46 units                               2.53 uA      cancels most of the loss
+trim        2 units                                0.11 uA      QTRIM at VDD
+==========  =====================================  ===========  ============================
 
 Each node carries a floating cap_mim_m3_1 made of two plates laid in opposite senses (165 fF on BP and 237 fF on LP), and an F bank of 127 units of two 0.76/1 um MOScaps.
 
@@ -41,18 +41,18 @@ Loss window and Q codes
 
 The loss L is gm_q plus the output conductance of every transconductor on both nodes, less the excess-phase loss. D, the inverse Q at code 0, is L less the base. Each code adds one unit u.
 
-=================  =================  ==================================
-figure             range over corners  limit
-=================  =================  ==================================
-L (gm_w)           0.461 to 0.469
-excess phase       0.028 to 0.038      read from the loop run
-base (gm_w)        0.371 to 0.398
-D                  0.067 to 0.090      Q of 11.1 to 14.9 at code 0
-u                  0.0078 to 0.0084   the drawn cell's step, 3 % under its pair's gm
-16 u_min - D_max   0.035               at least 2 u_max = 0.0168
-D_min              0.067               at least 1/22 + u_max = 0.0539
-u / L              1.81 % at sf_m40    at most 2 %
-=================  =================  ==================================
+================  ==================  ==============================================
+figure            range over corners  limit
+================  ==================  ==============================================
+L (gm_w)          0.461 to 0.469
+excess phase      0.028 to 0.038      read from the loop run
+base (gm_w)       0.371 to 0.398
+D                 0.067 to 0.090      Q of 11.1 to 14.9 at code 0
+u                 0.0078 to 0.0084    the drawn cell's step, 3 % under its pair's gm
+16 u_min - D_max  0.035               at least 2 u_max = 0.0168
+D_min             0.067               at least 1/22 + u_max = 0.0539
+u / L             1.81 % at sf_m40    at most 2 %
+================  ==================  ==============================================
 
 The excess-phase loss is larger than the gate-drain zero alone would give. One doublet driven alone with its outputs held lags by 0.019 rad at tt and 27 C, so two of them would take 0.038 of damping, against the 0.031 the loop shows. In the loop part of the gate-drain current returns through the input node, and the test ``tests/test_excess_phase.py`` holds the two within 35 %.
 
@@ -61,15 +61,16 @@ Capacitance and the F codes
 
 At F code 0, BP carries 894 to 929 fF per side and LP 792 to 812 fF. Of BP at tt and -40 C, the MIM gives 332 fF, the F bank's units off 175 fF, the base 124 fF, the doublets' gates 120 fF, the Q bank off 75 fF, the doublets' drains 37 fF, and the 20 fF load, an estimate of 30 fF of wiring and 5 fF for the common-mode sense. The wiring and sense are estimates until the layout is extracted.
 
-=========================  =============================  ========================
-figure                     worst corner                   limit
-=========================  =============================  ========================
-f0 at code 0               11.59 MHz at fs_125 (+8.3 %)    above 10.7 MHz by 3 %
-f0 at code 127             9.80 MHz at sf_m40 (-8.4 %)     below 10.7 MHz by 3 %
-F step                     0.535 % at sf_m40               at most 0.55 %
-f0 move per Q code         0.016 % at ss_m40               at most 0.06 %
-fT over f0 at code 0       11.2 (qunit.pair, ss_125)       at least 10
-=========================  =============================  ========================
+=========================  ============================  ========================
+figure                     worst corner                  limit
+=========================  ============================  ========================
+f0 at code 0               11.59 MHz at fs_125 (+8.3 %)  above 10.7 MHz by 3 %
+f0 at code 127             9.80 MHz at sf_m40 (-8.4 %)   below 10.7 MHz by 3 %
+F step                     0.535 % at sf_m40             at most 0.55 %
+f0 move per Q code         0.016 % at ss_m40             at most 0.06 %
+f0 move of the whole trim  0.031 % at ss_m40             at most two codes' worth
+fT over f0 at code 0       11.2 (qunit.pair, ss_125)     at least 10
+=========================  ============================  ========================
 
 The F step is greatest at code 0, where the capacitance is least, and a unit is one unit at every code, so the MSB transition steps by one unit like the others. The mismatch of the binary groups is not in this figure.
 
@@ -78,15 +79,15 @@ Landing budget
 
 The tuner lands high by the counted shift and by the f0 move of backing off two Q codes, and one count-target offset takes out the mean of each: 0.022 % of shift and 0.022 % of back-off move. The landing error at each corner is half the F step at the landing code, the count resolution, what the back-off move leaves about its mean, and the spread of the shift about its offset over an excess of 0.1 to 1 unit.
 
-==============  ==========  =====  ==========  ============  =======
-corner          half step   count  back-off    shift spread  sum
-==============  ==========  =====  ==========  ============  =======
-tt_m40          0.173 %     0.02   0.001 %     0.027 %       0.221 %
-tt_27           0.195 %     0.02   0.000 %     0.021 %       0.236 %
-tt_125          0.236 %     0.02   0.002 %     0.027 %       0.286 %
-ss_125          0.235 %     0.02   0.004 %     0.026 %       0.285 %
-ff_125          0.237 %     0.02   0.000 %     0.028 %       0.285 %
-==============  ==========  =====  ==========  ============  =======
+======  =========  =====  ========  ============  =======
+corner  half step  count  back-off  shift spread  sum
+======  =========  =====  ========  ============  =======
+tt_m40  0.173 %    0.02   0.001 %   0.027 %       0.221 %
+tt_27   0.195 %    0.02   0.000 %   0.021 %       0.236 %
+tt_125  0.236 %    0.02   0.002 %   0.027 %       0.286 %
+ss_125  0.235 %    0.02   0.004 %   0.026 %       0.285 %
+ff_125  0.237 %    0.02   0.000 %   0.028 %       0.285 %
+======  =========  =====  ========  ============  =======
 
 At every corner at 125 C the sum lies between 0.285 and 0.286 %, and at 27 C between 0.235 and 0.238 %.
 
@@ -103,7 +104,7 @@ At ss and -40 C the least Vds - Vdsat is 133 mV (``input.tail``) against 50 mV. 
 
 The trim is two units at every corner because it is the unit's pair at twice the unit's current.
 
-The area estimate counts each finger as its width plus 0.6 um by its length plus 0.6 um, three times that for the arrays, dummies and routing, and 1.3 times the MIM plates. It comes to 9,600 um2 against 50,000 um2. The guard rings and the cells not yet sized are not in it, so only the layout's own figure counts.
+The area estimate counts the banks as arrays of the drawn unit cells, each with its own guard ring and dummies, in grids of 42 places for the Q bank and 156 for each F bank (a ring of dummy units around the units). That gives 16,900 um2 for the Q bank and 15,200 um2 for the two F banks, which the arrays' shared ring can only shrink. The parts not drawn yet count each finger as its width plus 0.6 um by its length plus 0.6 um, three times over for routing and wells (1,900 um2 for the doublets, 1,700 um2 for the base and trim), and the MIM plates count 1.3 times over. The sum is 36,000 um2 against 50,000 um2. The common-mode feedback, the bias and the drivers of the banks are not in it, so only the layout's own figure counts.
 
 Noise
 -----

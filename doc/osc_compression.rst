@@ -14,14 +14,14 @@ Testbench
 
 ``python3 -m sulqa.compression`` renders ``templates/pair_dc.sp.j2`` once a corner and runs it in ngspice. Each cell has ideal tails, both drains held at 0.9 V and the gates at 0.9 V plus and minus Vid/2.
 
-============  ====================================================  ===============
-cell          devices                                               tails
-============  ====================================================  ===============
-Q pair        ``qunit.pair``                                        ``bias.qunit``
-integrator    ``integrator.big`` and ``small``, pairs crossed       2 x ``bias.integrator``
-loss          ``loss.big`` and ``small``, pairs crossed             2 x ``bias.loss``
-candidates    the integrator with the big device 3.5 to 5 times the small
-============  ====================================================  ===============
+==========  ===========================================================  =======================
+cell        devices                                                      tails
+==========  ===========================================================  =======================
+Q pair      ``qunit.pair``                                               ``bias.qunit``
+integrator  ``integrator.big`` and ``small``, pairs crossed              2 x ``bias.integrator``
+loss        ``loss.big`` and ``small``, pairs crossed                    2 x ``bias.loss``
+candidates  the integrator with the big device 3.5 to 5 times the small
+==========  ===========================================================  =======================
 
 A DC sweep of Vid from -0.3 V to 0.3 V in 0.5 mV steps gives each cell's gm and the drop of its describing function from 2 to 60 mV (``describing.csv``). An AC run at 10.7 MHz with Vid held at 0 to 80 mV gives the doublets' input capacitance per side (``doublet_cin.csv``). The capacitance is taken through the effective capacitance of a sine, (1/pi) times the integral of C(A sin t) cos^2 t over a period. The deck checks each cell's DC gm against a 1 kHz AC gm within 2 %.
 
@@ -32,24 +32,24 @@ Results
 
 The figures come from ``python3 -m sulqa.compression`` and ``python3 -m sulqa.analysis``, run on 2026-12-20 on the committed sizes, at all fifteen corners. The Q pair runs at gm/ID 24.1 at tt and 27 C, so it compresses faster than the doublet.
 
-=========  ==========  ==============  ==============  =============  =============
-corner     doublet gm  drop at 20 mV   drop at 30 mV   C_in at 0 mV   C_in at 80 mV
-=========  ==========  ==============  ==============  =============  =============
-tt 27 C    80.1 uS     0.011 %         0.055 %         76.9 fF        80.5 fF
-tt -40 C   93.4 uS     0.039 %         0.137 %         80.2 fF        84.3 fF
-tt 125 C   63.9 uS     -0.013 %        -0.015 %        74.2 fF        76.9 fF
-=========  ==========  ==============  ==============  =============  =============
+========  ==========  =============  =============  ============  =============
+corner    doublet gm  drop at 20 mV  drop at 30 mV  C_in at 0 mV  C_in at 80 mV
+========  ==========  =============  =============  ============  =============
+tt 27 C   80.1 uS     0.011 %        0.055 %        76.9 fF       80.5 fF
+tt -40 C  93.4 uS     0.039 %        0.137 %        80.2 fF       84.3 fF
+tt 125 C  63.9 uS     -0.013 %       -0.015 %       74.2 fF       76.9 fF
+========  ==========  =============  =============  ============  =============
 
 The doublet's drop is cancelled to a few hundredths of a percent up to 30 mV and changes sign with temperature, which is why one ratio can only centre it. With the analysis's loss of 0.46 to 0.47 gm_w, the Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit. The shift is then -0.006 % to +0.050 % over the corners and the excess, of which the gate capacitance gives up to 0.016 %.
 
-========  =========================  =====================  ================
-ratio     worst spread about offset  corner of the worst    note
-========  =========================  =====================  ================
-3.5       0.124 %
-4.0       0.028 %                    ss_m40                 the design's
-4.5       0.098 %
-5.0       0.186 %
-========  =========================  =====================  ================
+=====  =========================  ===================  ============
+ratio  worst spread about offset  corner of the worst  note
+=====  =========================  ===================  ============
+3.5    0.124 %
+4.0    0.028 %                    ss_m40               the design's
+4.5    0.098 %
+5.0    0.186 %
+=====  =========================  ===================  ============
 
 The count-target offset is 0.022 % for the shift, plus 0.022 % for the f0 move of backing off two Q codes. The landing budget in doc/analysis.rst carries the spread at each corner.
 

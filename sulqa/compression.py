@@ -583,6 +583,7 @@ def main(argv=None):
         describing_rows, capacitance_rows = table_rows(names, cells, loads, results)
         describing_depends, capacitance_depends = depends(sizes, names)
         folder = Path(args.tables)
+        folder.mkdir(parents=True, exist_ok=True)
         tables.write(folder / DESCRIBING, GENERATOR, describing_depends, DESCRIBING_COLUMNS, describing_rows)
         tables.write(folder / CAPACITANCE, GENERATOR, capacitance_depends, CAPACITANCE_COLUMNS, capacitance_rows)
     except (CompressionError, spice.SpiceError, corners.CornerError, design.SizingError, pdk.KitError,

@@ -122,10 +122,22 @@ def test_f_step_is_greatest_at_code_zero():
 
 
 def test_q_code_move_just_past():
-    row = {"c_qon": 1.2e-15, "c_qoff": 1.2e-15 - 1.2e-15, "c_bp": 1e-12}
+    row = {"c_qon": 1.19e-15, "c_qoff": 0.0, "c_bp": 1e-12, "trim_units": 1.0}
     assert budgets.q_code_move({"a": row})[0].ok
     row["c_qon"] = 1.21e-15
     assert not budgets.q_code_move({"a": row})[0].ok
+
+
+def test_trim_move_just_past():
+    # two units' worth of capacitance may move f0 by two codes' worth
+    row = {"c_qon": 0.61e-15, "c_qoff": 0.0, "c_bp": 1e-12, "trim_units": 4.0}
+    checks = {check.name: check for check in budgets.q_code_move({"a": row})}
+    assert checks["q_code_move"].ok
+    assert not checks["trim_move"].ok
+    row["trim_units"] = 2.0
+    row["c_qon"] = 1.19e-15
+    checks = {check.name: check for check in budgets.q_code_move({"a": row})}
+    assert checks["trim_move"].ok
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])

@@ -615,3 +615,19 @@ def test_doublet_gm_at_tt_27(tmp_path):
         source = (gm_plus * 0.5 - gm_minus * 0.5) / (load_plus + load_minus)
         total += (gm_plus * 0.5 - load_plus * source) - (-gm_minus * 0.5 - load_minus * source)
     assert result["curves"][name]["gm"] == pytest.approx(total, rel=0.02)
+
+
+def test_one_corner_reproduces_the_committed_tables(tmp_path):
+    """A fresh run at tt_27 gives the committed rows, so the tables belong to the generator."""
+    sizes = design.load()
+    folder = tmp_path / "tables"
+    assert compression.main(["--corners", "tt_27", "--runs", str(tmp_path / "runs"), "--tables", str(folder)]) == 0
+    committed = compression.load(sizes)
+    chosen = corners.pick(corners.load(), ["tt_27"])
+    fresh = tables.read(folder / compression.DESCRIBING, compression.depends(sizes, list(chosen))[0],
+                        compression.DESCRIBING_COLUMNS)
+    for row in fresh:
+        ratio = None if row["curve"] != "integrator" else row["ratio"]
+        assert compression.gm(committed, "tt_27", row["curve"], ratio) == pytest.approx(row["gm"], rel=1e-4)
+        assert compression.drop(committed, "tt_27", row["curve"], row["amplitude"], ratio) == pytest.approx(
+            row["drop"], rel=1e-3, abs=1e-7)

@@ -485,3 +485,21 @@ def test_cli_one_failed_corner_writes_nothing(tmp_path, capsys, monkeypatch, siz
     code, out = run_cli(tmp_path, "--corners", "tt_27", "--workers", "1")
     assert code == 0
     assert sorted(path.name for path in out.iterdir()) == sorted(gmid.FILES.values())
+
+
+def test_one_corner_reproduces_the_committed_tables(sizes, data, tmp_path):
+    """A fresh sweep at tt_27 gives the committed rows, so the tables belong to the generator."""
+    code, out = run_cli(tmp_path, "--corners", "tt_27")
+    assert code == 0
+    chosen = corners.pick(corners.load(), ["tt_27"])
+    for model in gmid.MODELS:
+        fresh = tables.read(out / gmid.FILES[model], gmid.depends(model, sizes, chosen), gmid.GMID_COLUMNS)
+        for row in fresh:
+            key = (row["corner"], model) + gmid.key_nm(row["w"], row["l"])
+            index = int(np.argmin(np.abs(gmid.GRID[model] / row["id_w"] - 1)))
+            for column in gmid.CURVES:
+                assert row[column] == pytest.approx(data.curves[key][column][index], rel=1e-4), (key, column)
+    fresh = tables.read(out / gmid.FILES["moscap"], gmid.depends("moscap", sizes, chosen), gmid.MOSCAP_COLUMNS)
+    committed = gmid.moscap(data, "tt_27")
+    for row in fresh:
+        assert row["c"] == pytest.approx(committed[row["device"]], rel=1e-4)

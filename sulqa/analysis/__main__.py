@@ -5,6 +5,7 @@ import math
 import sys
 
 from sulqa import compression, corners, design, pdk
+from sulqa.layout import cells
 from sulqa.analysis import budgets, equations, gmid, model, stacks
 from sulqa.analysis.tables import TableError
 
@@ -14,10 +15,13 @@ BACKOFF_CODES = 2
 HEADROOM_CORNER = "ss_m40"
 
 # area estimate: each finger takes its width plus contacts by its length plus
-# source and drain, and the arrays and routing take this many times that
+# source and drain, and routing and wells take this many times that
 CONTACTED = 0.6
 PACKING = 3.0
 MIM_MARGIN = 1.3
+# unit places of each array: 31 and 127 units in a grid with a ring of dummy units
+Q_ARRAY = 6 * 7
+F_ARRAY = 13 * 12
 
 
 def percent(value):
@@ -96,27 +100,33 @@ def finger_area(size, count=1):
     return count * size["fingers"] * (size["w"] / size["fingers"] + CONTACTED) * (size["l"] + CONTACTED)
 
 
+def drawn_area(sizes, cell):
+    """Area of a drawn unit cell in um2, with its own ring and dummies."""
+    box = cells.CELLS[cell](sizes).bbox()
+    return box.width * box.height / 1e6
+
+
 def area_parts(sizes):
-    """Layout area estimate in um2, by group."""
+    """Layout area estimate in um2, by group.
+
+    The banks are counted as arrays of the drawn unit cells, each with its own
+    ring and dummies and a ring of dummy units around the array, which the
+    arrays' shared ring will only shrink. The other parts are not drawn yet, so
+    they are their fingers times a packing factor.
+    """
     doublets = 0.0
     for part, count in (("integrator", 2), ("loss", 1), ("input", 1)):
         entry = sizes[part]
         doublets += count * (2 * finger_area(entry["big"]) + 2 * finger_area(entry["small"])
                              + 2 * finger_area(entry["tail"]) + 2 * finger_area(entry["load"]))
-    unit = sum(finger_area(sizes["qunit"][device], 2 if device in ("pair", "source") else 1)
-               for device in design.CELLS["qunit"])
-    # a ring of dummy units around each array
-    q_bank = unit * (6 * 7)
-    f_unit = finger_area(sizes["funit"]["cap"], 2)
-    f_banks = 2 * f_unit * (13 * 12)
-    cells = sum(finger_area(sizes[part][device], 2 if device in ("pair", "source") else 1)
+    pairs = sum(finger_area(sizes[part][device], 2 if device in ("pair", "source") else 1)
                 for part in ("qbase", "trim") for device in design.PARTS[part])
     plates = sum(entry["w"] * entry["l"] for entry in sizes["mim"].values())
     return {
         "doublets": PACKING * doublets,
-        "Q bank": PACKING * q_bank,
-        "F banks": PACKING * f_banks,
-        "base and trim": PACKING * cells,
+        "Q bank": Q_ARRAY * drawn_area(sizes, "qunit"),
+        "F banks": 2 * F_ARRAY * drawn_area(sizes, "funit"),
+        "base and trim": PACKING * pairs,
         "MIM": MIM_MARGIN * plates,
     }
 

@@ -177,11 +177,16 @@ def landing_code(row):
 
 
 def q_code_move(corners, limits=LIMITS):
-    """f0 move of one Q unit switched on, at F code 0 where BP is smallest."""
+    """f0 move of one Q unit switched on, and of the trim's full range, at F code 0 where BP is smallest.
+
+    The trim spans two units, so its whole range may move f0 by two codes' worth.
+    """
     checks = []
     for name, row in corners.items():
         move = (row["c_qon"] - row["c_qoff"]) / (2 * row["c_bp"])
         checks.append(Check("q_code_move", name, abs(move), limits["q_code_move"], "max"))
+        checks.append(Check("trim_move", name, abs(move) * row["trim_units"],
+                            limits["trim_units"] * limits["q_code_move"], "max"))
     return checks
 
 

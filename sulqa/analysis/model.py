@@ -195,6 +195,8 @@ def corner_figures(tables, sizes, corner):
         "unit": -stacks.unit_step(qcell)["g"] / gm_w,
         "unit_gm": unit["gm"] / gm_w,
         "trim": trim["gm"] / unit["gm"] * -stacks.unit_step(qcell)["g"] / gm_w,
+        # the trim is of the unit's kind, so its capacitance follows its share of units
+        "trim_units": sizes["bias"]["trim"] / sizes["bias"]["qunit"],
         "c_bp": sum(c_bp.values()),
         "c_lp": sum(c_lp.values()),
         "c_bp_parts": c_bp,
