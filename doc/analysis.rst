@@ -26,7 +26,7 @@ Each node carries a floating cap_mim_m3_1 made of two plates laid in opposite se
 How the figures are made
 ------------------------
 
-Three generators sweep the kit's models in ngspice at every corner of ``signoff/biquad.limits.toml`` and write the tables, each headed by the generator and the sizes it was made from (``make tables``, about four minutes with two workers).
+Three generators sweep the kit's models in ngspice at every corner of ``signoff/biquad.limits.toml`` and write the tables, each headed by the generator and the sizes it was made from (``make tables``, 7.5 minutes on two cores).
 
 ``python3 -m sulqa.analysis.gmid`` sweeps one finger of every transistor geometry in the sizing file (switches and the MOScap left out), nfets at VDS = 0.5 V and pfets at 0.9 V with the source on its rail, and resamples gm/ID, gds/ID, Vdsat, the gate, gate-drain and drain-body capacitances and fT onto a grid of current density (1e-9 to 1e-5 A/um for nfets, to 3.2e-6 A/um for pfets, four points a decade). It also measures the MOScap on and off and the MIM plates by AC at 10.7 MHz.
 

@@ -104,3 +104,16 @@ whole run, wall clock    21.9 s     25.2 s
 The two-core figure was taken with ``taskset -c 0,1``. The whole of
 ``bash .ci/run`` on that clone, package installs and unit tests included,
 took 68 s on eight cores.
+
+Hand-analysis tables and CI
+---------------------------
+
+``make tables`` was timed on a fresh clone of the hand-analysis commit on
+2026-12-20, on two cores (``taskset -c 2,3``) with the default two workers.
+It took 7 min 26 s in all, and every table it wrote was byte for byte the
+committed one. The tables are not swept in CI. The tests read the committed
+tables, and one corner of each generator is run again and compared with them.
+
+The whole of ``bash .ci/run`` on a fresh clone of the same commit, with an
+empty HOME and ``taskset -c 0,1``, took 2 min 53 s, of which the 544 unit
+tests took 127 s. It ended in SIGNOFF OPEN.

@@ -18,7 +18,7 @@ The lock check of `signoff run` (also `signoff lock` alone) compares the clone's
 
 `make netlist` first removes every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), and `make layout` runs it before drawing, so both views always come from one sizing file and a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make all BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `make signoff`, `make test`, `make tables` and the studies below read `build/` or write the committed tables from `design/biquad.toml`, so they refuse BUILD and SIZES (which would otherwise reach signoff's own fault builds through MAKEFLAGS). BUILD is never taken from the environment.
 
-The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. It exits 1 if a budget fails and 2 if an input is missing or garbled. It reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (about four minutes with two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
+The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. It exits 1 if a budget fails and 2 if an input is missing or garbled. It reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (7.5 minutes on two cores with the default two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
 
 One study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
 
