@@ -108,7 +108,7 @@ took 68 s on eight cores.
 Hand-analysis tables and CI
 ---------------------------
 
-``make tables`` was timed on a fresh clone of the hand-analysis commit on
+``make tables`` was timed on a fresh clone of commit 79f945d on
 2026-12-20, on two cores (``taskset -c 2,3``) with the default two workers.
 It took 7 min 26 s in all, and every table it wrote was byte for byte the
 committed one. The tables are not swept in CI. The tests read the committed
