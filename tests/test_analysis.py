@@ -163,3 +163,9 @@ def test_cli_fails_on_a_failing_budget(tmp_path, capsys, monkeypatch):
     monkeypatch.setitem(budgets.LIMITS, "supply_ua", 1.0)
     assert analysis.main(["--corners", "tt_27"]) == 1
     assert "FAIL" in capsys.readouterr().out
+
+
+def test_headroom_is_judged_when_other_corners_are_asked_for(capsys):
+    assert analysis.main(["--corners", "tt_27"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"headroom\s+ss_m40 \S+", out)

@@ -77,7 +77,9 @@ def evaluate(sizes, tables, names):
 
     _, window_checks = budgets.loss_window(rows)
     area = area_parts(sizes)
-    headroom_rows = stacks.saturated(stacks.headroom(tables.stacks, HEADROOM_CORNER)) if HEADROOM_CORNER in names else []
+    # The headroom is judged at ss and -40 C whichever corners are asked for,
+    # since the op-point table holds every corner.
+    headroom_rows = stacks.saturated(stacks.headroom(tables.stacks, HEADROOM_CORNER))
     checks = {
         "loss window": window_checks,
         "compression": budgets.compression(rows),
@@ -87,7 +89,7 @@ def evaluate(sizes, tables, names):
         "F step": budgets.f_step(rows),
         "landing": budgets.landing(terms),
         "supply": budgets.supply(rows),
-        "headroom": budgets.headroom(headroom_rows) if headroom_rows else [],
+        "headroom": budgets.headroom(headroom_rows, corner=HEADROOM_CORNER),
         "trim": budgets.trim_range(rows),
         "area": budgets.area(area),
     }

@@ -170,10 +170,9 @@ def f_step(corners, limits=LIMITS):
 
 
 def landing_code(row):
-    """The F code whose f0 is nearest the target, and that f0's step to the next code."""
+    """The F code whose f0 is nearest the target."""
     f0 = np.array([code_f0(row, code) for code in range(F_CODES)])
-    code = int(np.argmin(np.abs(f0 / F_TARGET - 1)))
-    return code
+    return int(np.argmin(np.abs(f0 / F_TARGET - 1)))
 
 
 def q_code_move(corners, limits=LIMITS):

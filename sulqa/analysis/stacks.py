@@ -87,17 +87,18 @@ def probes():
     return found
 
 
+def deck_settings(sizes, corner, models):
+    """What every deck of this module takes: the corner, the models and the drawn unit."""
+    return {"models": models, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
+            "hold": HOLD, "qunit": netlist.render("qunit", sizes)}
+
+
 def headroom_deck(sizes, name, corner, models):
     template = netlist.environment().get_template("stacks_op.sp.j2")
     bias = sizes["bias"]
     return template.render(
         corner=name,
-        models=models,
-        process=corner["process"],
-        temp=corner["temp"],
-        vdd=corner["vdd"],
-        hold=HOLD,
-        qunit=netlist.render("qunit", sizes),
+        **deck_settings(sizes, corner, models),
         doublets=[{"name": part, "sizes": fingered(sizes[part]), "current": bias[part]} for part in DOUBLETS],
         unit={**fingered(sizes["qunit"]), "current": bias["qunit"]},
         pairs=[{"name": part, "sizes": fingered(sizes[part]), "current": bias[part]} for part in PAIRS],
@@ -126,12 +127,7 @@ def qcell_deck(sizes, name, corner, models):
     template = netlist.environment().get_template("qunit_cap.sp.j2")
     return template.render(
         corner=name,
-        models=models,
-        process=corner["process"],
-        temp=corner["temp"],
-        vdd=corner["vdd"],
-        hold=HOLD,
-        qunit=netlist.render("qunit", sizes),
+        **deck_settings(sizes, corner, models),
         unit=fingered(sizes["qunit"]),
         current=sizes["bias"]["qunit"],
         frequency=FREQUENCY,
@@ -380,12 +376,7 @@ def loop_probes():
 def loop_deck(sizes, corner, capacitor, resistor, sweep, response_file):
     template = netlist.environment().get_template("integrator_loop.sp.j2")
     return template.render(
-        models=spice.models(),
-        process=corner["process"],
-        temp=corner["temp"],
-        vdd=corner["vdd"],
-        hold=HOLD,
-        qunit=netlist.render("qunit", sizes),
+        **deck_settings(sizes, corner, spice.models()),
         unit=fingered(sizes["qunit"]),
         unit_current=sizes["bias"]["qunit"],
         integrator=fingered(sizes["integrator"]),
