@@ -13,9 +13,9 @@ endif
 # signoff and the studies read build/ made from design/biquad.toml. Passing
 # BUILD or SIZES through to them would also reach signoff's own fault builds
 # by way of MAKEFLAGS, so they are refused here.
-ifneq ($(filter test signoff loadtime compression tables,$(MAKECMDGOALS)),)
+ifneq ($(filter test signoff loadtime compression tables char-cells,$(MAKECMDGOALS)),)
 ifneq ($(BUILD) $(SIZES),build design/biquad.toml)
-$(error $(filter test signoff loadtime compression tables,$(MAKECMDGOALS)) work from design/biquad.toml into build/ and the committed tables, so run them without BUILD or SIZES)
+$(error $(filter test signoff loadtime compression tables char-cells,$(MAKECMDGOALS)) work from design/biquad.toml into build/ and the committed tables, so run them without BUILD or SIZES)
 endif
 endif
 
@@ -24,7 +24,7 @@ VIEWS = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(ce
 	$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json $(BUILD)/$(cell).magic.log)
 MAGICRC = sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all clean-views netlist layout ringcheck loadtime compression tables analysis test unit signoff clean
+.PHONY: all clean-views netlist layout ringcheck loadtime compression tables analysis char-cells char-transient test unit signoff clean
 
 all: netlist layout ringcheck
 
@@ -69,6 +69,16 @@ tables:
 
 analysis:
 	$(PYTHON) -m sulqa.analysis --sizes $(SIZES)
+
+# The cells from their templates at the fifteen corners, and the counted shift
+# from them with 30 mismatch samples at tt; both write committed tables.
+char-cells:
+	$(PYTHON) -m sulqa.char.cells --workers $(WORKERS) --runs $(BUILD)/run/char/cells
+	$(PYTHON) -m sulqa.char.shift --workers $(WORKERS) --runs $(BUILD)/run/char/shift
+
+# one counted transient of the integrator loop at tt, against the estimate
+char-transient:
+	$(PYTHON) -m sulqa.char.transient --runs $(BUILD)/run/char/transient
 
 unit: all
 	$(PYTHON) -m pytest -q tests

@@ -6,12 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from sulqa import corners, design, netlist, pdk, spice
+from sulqa import corners, design, pdk, spice
 from sulqa.analysis import tables
 
 # sweep of Vid, V
@@ -52,6 +51,8 @@ CAPACITANCE = "doublet_cin.csv"
 DESCRIBING_COLUMNS = ("corner", "curve", "ratio", "amplitude", "drop", "gm")
 CAPACITANCE_COLUMNS = ("corner", "curve", "vid", "c_side")
 GENERATOR = "python3 -m sulqa.compression"
+TEMPLATE = "pair_dc.sp.j2"
+TRANSFER = "transfer.dat"
 
 
 class CompressionError(RuntimeError):
@@ -144,24 +145,21 @@ def depends(sizes, names):
 
 # deck and run
 
-def render(name, corner, cells, loads, models, probes=()):
-    template = netlist.environment().get_template("pair_dc.sp.j2")
+def context(cells, loads, probes=()):
+    """Deck values beyond the corner's own, as a function of the corner for spice.sweep."""
     biases = [{"index": index, "plus": round(HOLD + vid / 2, 9), "minus": round(HOLD - vid / 2, 9)}
               for index, vid in enumerate(BIASES)]
-    return template.render(
-        corner=name,
-        process=corner["process"],
-        temperature=corner["temp"],
-        models=models,
-        hold=HOLD,
-        sweep={"start": START, "stop": STOP, "step": STEP},
-        transfer="transfer.dat",
-        cells=cells,
-        loads=loads,
-        probes=probes,
-        biases=biases,
-        frequency=FREQUENCY,
-    )
+    values = {
+        "hold": HOLD,
+        "sweep": {"start": START, "stop": STOP, "step": STEP},
+        "transfer": TRANSFER,
+        "cells": cells,
+        "loads": loads,
+        "probes": probes,
+        "biases": biases,
+        "frequency": FREQUENCY,
+    }
+    return lambda name, corner: {**values, "temperature": corner["temp"]}
 
 
 def read_transfer(path, cells):
@@ -245,36 +243,39 @@ def agree(where, transfer, small_signal):
         raise CompressionError(f"{where} has gm {transfer:.5g} S from the DC transfer but {small_signal:.5g} S by AC")
 
 
-def run_corner(name, corner, cells, loads, models, runs, probes=()):
-    """One ngspice run of every cell at one corner."""
-    folder = Path(runs) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    transfer = folder / "transfer.dat"
-    transfer.unlink(missing_ok=True)
-    text = spice.run(render(name, corner, cells, loads, models, probes), folder, "pair_dc")
-    where = f"the log of {folder}"
+def reader(cells, loads, probes=()):
+    """Reader of one corner's run folder for spice.sweep: curves, capacitances and probed operating points."""
+    def read(text, folder):
+        where = f"the log of {folder}"
+        sweeps = read_transfer(Path(folder) / TRANSFER, cells)
+        small_signal = spice.figures(text, [f"ac_{cell['name']}" for cell in cells], where)
+        curves = {}
+        for cell in cells:
+            found = characterise(cell, *sweeps[cell["name"]])
+            found["gm_ac"] = small_signal[f"ac_{cell['name']}"]
+            agree(cell["name"], found["gm"], found["gm_ac"])
+            curves[cell["name"]] = found
 
-    sweeps = read_transfer(transfer, cells)
-    small_signal = spice.figures(text, [f"ac_{cell['name']}" for cell in cells], where)
-    curves = {}
-    for cell in cells:
-        found = characterise(cell, *sweeps[cell["name"]])
-        found["gm_ac"] = small_signal[f"ac_{cell['name']}"]
-        agree(f"{name}: {cell['name']}", found["gm"], found["gm_ac"])
-        curves[cell["name"]] = found
+        names = [f"c_{cell['name']}_{index}" for cell in loads for index in range(len(BIASES))]
+        values = spice.figures(text, names, where)
+        capacitance = {}
+        for cell in loads:
+            sides = np.array([values[f"c_{cell['name']}_{index}"] for index in range(len(BIASES))])
+            if np.any(sides <= 0):
+                raise CompressionError(f"{cell['name']} has an input capacitance that is not positive")
+            capacitance[cell["curve"]] = sides
 
-    names = [f"c_{cell['name']}_{index}" for cell in loads for index in range(len(BIASES))]
-    values = spice.figures(text, names, where)
-    capacitance = {}
-    for cell in loads:
-        sides = np.array([values[f"c_{cell['name']}_{index}"] for index in range(len(BIASES))])
-        if np.any(sides <= 0):
-            raise CompressionError(f"{name}: {cell['name']} has an input capacitance that is not positive")
-        capacitance[cell["curve"]] = sides
+        kinds = ("gm", "gmbs", "gds")
+        operating = spice.figures(text, [f"{kind}_{probe}" for probe in probes for kind in kinds], where)
+        return {"curves": curves, "capacitance": capacitance, "operating": operating}
 
-    operating = spice.figures(text, [f"{kind}_{probe}" for probe in probes for kind in ("gm", "gmbs", "gds")],
-                              where)
-    return {"curves": curves, "capacitance": capacitance, "operating": operating}
+    return read
+
+
+def measure(names, cells, loads, runs, probes=(), workers=1, limits=corners.LIMITS):
+    """One ngspice run of every cell at each named corner, results keyed by corner."""
+    return spice.sweep(TEMPLATE, names, runs, reader(cells, loads, probes), context(cells, loads, probes),
+                       workers=workers, limits=limits, errors=(CompressionError,))
 
 
 def table_rows(names, cells, loads, results):
@@ -572,14 +573,10 @@ def main(argv=None):
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners) if args.corners else every
         sizes = design.load(args.sizes)
-        models = pdk.spice_lib()
         cells, loads = cell_lists(sizes)
         names = list(chosen)
-
-        def job(name):
-            return run_corner(name, chosen[name], cells, loads, models, args.runs)
-
-        results = spice.each(job, names, args.workers)
+        found = measure(names, cells, loads, args.runs, workers=args.workers, limits=args.limits)
+        results = [found[name] for name in names]
         describing_rows, capacitance_rows = table_rows(names, cells, loads, results)
         describing_depends, capacitance_depends = depends(sizes, names)
         folder = Path(args.tables)
@@ -587,7 +584,7 @@ def main(argv=None):
         tables.write(folder / DESCRIBING, GENERATOR, describing_depends, DESCRIBING_COLUMNS, describing_rows)
         tables.write(folder / CAPACITANCE, GENERATOR, capacitance_depends, CAPACITANCE_COLUMNS, capacitance_rows)
     except (CompressionError, spice.SpiceError, corners.CornerError, design.SizingError, pdk.KitError,
-            tables.TableError, jinja2.TemplateError, OSError) as error:
+            tables.TableError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)
         return 2
 

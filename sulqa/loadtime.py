@@ -1,8 +1,6 @@
 """ngspice time for the qunit AC bench, with and without the SKY130 loading settings."""
 
 import argparse
-import math
-import re
 import statistics
 import subprocess
 import sys
@@ -12,7 +10,7 @@ from pathlib import Path
 
 import jinja2
 
-from sulqa import design, netlist, pdk
+from sulqa import design, pdk, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/biquad.toml"
@@ -33,44 +31,9 @@ MODES = {
     "fast": ["set num_threads=1", "set skywaterpdk", "set ng_nomodcheck"],
 }
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-ERROR = re.compile("error", re.IGNORECASE)
-
 
 class LoadTimeError(Exception):
     pass
-
-
-# output parsing
-
-def to_number(name, word):
-    if not NUMBER.fullmatch(word):
-        raise LoadTimeError(f"{name} is not a number: {word!r}")
-    value = float(word)
-    if not math.isfinite(value):
-        raise LoadTimeError(f"{name} is not finite: {word!r}")
-    return value
-
-
-def parse_figures(text, names=FIGURES):
-    figures = {}
-    for name in names:
-        pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", re.MULTILINE)
-        words = pattern.findall(text)
-        if not words:
-            raise LoadTimeError(f"no {name} in the ngspice output")
-        if len(words) > 1:
-            raise LoadTimeError(f"{name} is printed {len(words)} times")
-        figures[name] = to_number(name, words[0])
-    return figures
-
-
-def check_output(returncode, text):
-    if returncode != 0:
-        raise LoadTimeError(f"ngspice exited with {returncode}")
-    for line in text.splitlines():
-        if ERROR.search(line):
-            raise LoadTimeError(f"ngspice reported an error: {line.strip()}")
 
 
 # comparison
@@ -126,31 +89,22 @@ def ensure_extracted():
         raise LoadTimeError(f"signoff extract wrote no {EXTRACTED}")
 
 
-def render_deck(netlist_path, model_path):
-    sizes = design.load()
-    template = netlist.environment().get_template(TEMPLATE)
-    return template.render(models=model_path, corner=CORNER, netlist=netlist_path, q=sizes[CELL])
+def render_deck(netlist_path, sizes):
+    # the pfet references carry half of the tail's current
+    current = sizes["bias"][CELL]
+    return spice.render(TEMPLATE, corner=CORNER, netlist=netlist_path, q=sizes[CELL], tail=current,
+                        source=current / 2)
 
 
 def run_once(folder, deck, mode):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(MODES[mode]) + "\n")
-
-    start = time.perf_counter()
+    where = f"{folder}/deck.log"
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise LoadTimeError("ngspice is not on PATH") from None
-    seconds = time.perf_counter() - start
-
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    try:
-        check_output(result.returncode, text)
-        figures = parse_figures(text)
-        load = parse_figures(text, [LOAD_TIME])[LOAD_TIME]
-    except LoadTimeError as error:
+        start = time.perf_counter()
+        text = spice.run(deck, folder, "deck", init=MODES[mode])
+        seconds = time.perf_counter() - start
+        figures = spice.figures(text, FIGURES, where)
+        load = spice.figures(text, [LOAD_TIME], where)[LOAD_TIME]
+    except spice.SpiceError as error:
         raise LoadTimeError(f"{folder.name}: {error}") from None
     return seconds, load, figures
 
@@ -163,8 +117,8 @@ def ngspice_version():
     raise LoadTimeError("ngspice --version printed no version")
 
 
-def measure(sources, model_path):
-    decks = {source: render_deck(ROOT / path, model_path) for source, path in sources.items()}
+def measure(sources, sizes):
+    decks = {source: render_deck(ROOT / path, sizes) for source, path in sources.items()}
     results = {(source, mode): [] for source in sources for mode in MODES}
 
     # Modes alternate run by run, so a slow spell of the machine falls on both.
@@ -207,7 +161,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        model_path = pdk.spice_lib()
+        sizes = design.load()
         ensure_extracted()
         sources = {"extracted": EXTRACTED}
         if not args.no_schematic:
@@ -220,7 +174,7 @@ def main(argv=None):
         print(f"{EXTRACTED}: {extracted['transistors']} transistors, {extracted['capacitors']} capacitors, "
               f"{extracted['resistors']} resistors")
 
-        failures = report(measure(sources, model_path))
+        failures = report(measure(sources, sizes))
     except (LoadTimeError, pdk.KitError, design.SizingError, jinja2.TemplateError, OSError) as error:
         print(f"loadtime: {error}", file=sys.stderr)
         return 1

@@ -2,16 +2,28 @@
 
 import math
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sulqa import pdk
+import jinja2
+
+from sulqa import corners as corner_list
+from sulqa import netlist, pdk
 
 # hsa makes ngspice bin a device given with nf by its finger width, as the kit's own spinit does
 INIT = ("set ngbehavior=hsa", "set num_threads=1", "set skywaterpdk", "set ng_nomodcheck")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-ERROR = re.compile(r"^\s*(error|.*\berror\b:)", re.IGNORECASE)
+# ngspice writes errors unbuffered and the rest of the log in blocks, so an error can
+# start in the middle of a printed line (value167 = 1.67Error: no such device).
+ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
+
+
+# ngspice's first random draw changes only slowly from one seed to the next
+# (seeds 1 and 2 give nearly the same first sample), so sample k runs with the
+# seed SEED_STEP k
+SEED_STEP = 1000003
 
 
 class SpiceError(RuntimeError):
@@ -22,11 +34,16 @@ def models():
     return pdk.spice_lib()
 
 
-def run(deck, folder, name, timeout=None):
+def render(template, **context):
+    """A deck from templates/, with the kit's model library as models."""
+    return netlist.environment().get_template(template).render(models=models(), **context)
+
+
+def run(deck, folder, name, timeout=None, init=INIT):
     """Write deck to folder/name.sp and run it; the log text comes back."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     log.unlink(missing_ok=True)
@@ -43,7 +60,7 @@ def run(deck, folder, name, timeout=None):
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {path}, see {log}")
     for line in text.splitlines():
-        if ERROR.match(line):
+        if ERROR.search(line):
             raise SpiceError(f"ngspice reported an error on {path}: {line.strip()}")
     return text
 
@@ -70,3 +87,52 @@ def each(job, items, workers=1):
         return [job(item) for item in items]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(job, items))
+
+
+def sweep(template, names, runs, read, context=None, workers=1, limits=corner_list.LIMITS, timeout=None,
+          errors=(), seeds=None):
+    """One deck a corner, each run in an emptied runs/<corner>/, read back as read(text, folder).
+
+    read is a list of figure names or a function of the log text and the run
+    folder; context is a dict or a function of the corner name and its entry,
+    added to the corner's process, temp and vdd. With seeds, every corner runs
+    once a seed on the kit's mismatch section (process_mm), with SEED_STEP times
+    the seed passed to the template for its .option seed, in
+    runs/<corner>_mm<seed>/, and the results are keyed by (corner, seed). A failure of ngspice, of the template
+    or of the reader (its own error types in errors) comes back as a SpiceError
+    that names the corner and the deck.
+    """
+    every = corner_list.load(limits)
+    chosen = corner_list.pick(every, names)
+    stem = Path(template).name.removesuffix(".j2").removesuffix(".sp")
+    if seeds is None:
+        jobs = [(name, None) for name in chosen]
+    else:
+        seeds = list(seeds)
+        if not seeds or any(isinstance(seed, bool) or not isinstance(seed, int) or seed < 1 for seed in seeds):
+            raise SpiceError(f"mismatch seeds must be whole numbers from 1, not {seeds!r}")
+        if len(set(seeds)) != len(seeds):
+            raise SpiceError("a mismatch seed is given twice")
+        jobs = [(name, seed) for name in chosen for seed in seeds]
+
+    def job(item):
+        name, seed = item
+        corner = chosen[name]
+        label = name if seed is None else f"{name}_mm{seed}"
+        folder = Path(runs) / label
+        try:
+            shutil.rmtree(folder, ignore_errors=True)
+            values = {"corner": name, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
+            if seed is not None:
+                values.update(process=f"{corner['process']}_mm", seed=SEED_STEP * seed)
+            values.update(context(name, corner) if callable(context) else (context or {}))
+            text = run(render(template, **values), folder, stem, timeout)
+            if callable(read):
+                return read(text, folder)
+            return figures(text, read, f"{folder / stem}.log")
+        except (SpiceError, OSError, jinja2.TemplateError, *errors) as error:
+            raise SpiceError(f"{label}: {template}: {error}") from None
+
+    results = each(job, jobs, workers)
+    keys = [name if seed is None else (name, seed) for name, seed in jobs]
+    return dict(zip(keys, results))

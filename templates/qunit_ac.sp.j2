@@ -13,9 +13,9 @@ ven en 0 1.8
 venb enb 0 0
 
 * bias references, one-to-one with the tail and the pfet sources
-inb ref nb 60n
+inb ref nb {{ tail }}u
 Xnref nb nb 0 0 {{ n }} W={{ q.tail.w }} L={{ q.tail.l }}
-ipb pb 0 30n
+ipb pb 0 {{ source }}u
 Xpref pb pb ref ref {{ p }} W={{ q.source.w }} L={{ q.source.l }}
 
 * The outputs are held at 0.9 V through 1 kH chokes rather than resistors, so the

@@ -424,16 +424,29 @@ def test_cli_failed_corner_writes_nothing(tmp_path, monkeypatch):
     old = folder / compression.DESCRIBING
     old.write_text("old\n")
 
-    def run(name, *args, **kwargs):
-        if name == "ss_125":
+    def run(deck, folder, name, timeout=None):
+        if folder.name == "ss_125":
             raise spice.SpiceError("ngspice exited with 1")
-        return {"curves": {}, "capacitance": {}, "operating": {}}
+        return ""
 
-    monkeypatch.setattr(compression, "run_corner", run)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(compression, "reader", lambda *args: lambda text, folder: {})
     assert compression.main(["--corners", "tt_27", "ss_125", "--runs", str(tmp_path / "runs"),
                              "--tables", str(folder)]) == 2
     assert old.read_text() == "old\n"
     assert sorted(path.name for path in folder.iterdir()) == [compression.DESCRIBING]
+
+
+def test_stale_transfer_is_not_read(tmp_path, monkeypatch):
+    sizes = design.load()
+    cells, loads = compression.cell_lists(sizes)
+    stale = tmp_path / "tt_27" / compression.TRANSFER
+    stale.parent.mkdir()
+    write_transfer(stale, cells, transfer_rows(cells, 50e-9))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout=None: "")
+    with pytest.raises(spice.SpiceError, match=r"tt_27: pair_dc\.sp\.j2: cannot read .*transfer\.dat"):
+        compression.measure(["tt_27"], cells, loads, tmp_path)
+    assert not stale.exists()
 
 
 # cells and deck
@@ -470,12 +483,21 @@ def test_candidate_width_stays_on_the_grid():
     assert big["w"] == pytest.approx(3.395)
 
 
-def test_deck():
+def test_deck(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(deck, folder, name, timeout=None):
+        decks[folder.name, name] = deck
+        raise spice.SpiceError("not run")
+
+    monkeypatch.setattr(spice, "run", run)
     sizes = design.load()
     cells, loads = compression.cell_lists(sizes)
-    deck = compression.render("ss_125", corners.load()["ss_125"], cells, loads, "/kit/sky130.lib.spice")
+    with pytest.raises(spice.SpiceError, match="ss_125: pair_dc.sp.j2: not run"):
+        compression.measure(["ss_125"], cells, loads, tmp_path)
+    deck = decks["ss_125", "pair_dc"]
     assert deck.startswith("* ")
-    assert '.lib "/kit/sky130.lib.spice" ss' in deck
+    assert f'.lib "{spice.models()}" ss' in deck
     assert ".temp 125.0" in deck
     pair = sizes["qunit"]["pair"]
     assert f"Xqpair_1P DqpairP GP Sqpair_1 0 sky130_fd_pr__nfet_01v8 W={pair['w']} L={pair['l']} m=1" in deck
@@ -594,7 +616,7 @@ def test_doublet_gm_at_tt_27(tmp_path):
     chosen = [cells[0], next(cell for cell in cells if cell["curve"] == "integrator" and cell["drawn"])]
     name = chosen[1]["name"]
     probes = ["qpair_1p"] + [f"{name}_{pair}{side}" for pair in (1, 2) for side in "pn"]
-    result = compression.run_corner("tt_27", corners.load()["tt_27"], chosen, [], pdk.spice_lib(), tmp_path, probes)
+    result = compression.measure(["tt_27"], chosen, [], tmp_path, probes)["tt_27"]
     operating = result["operating"]
 
     for cell in chosen:

@@ -91,7 +91,7 @@ def test_default_file_is_shown_from_the_project_root():
 
 def test_default_sizes_load():
     sizes = design.load()
-    assert set(sizes) == set(design.TABLES) | {"bias"}
+    assert set(sizes) == set(design.TABLES) | set(design.SUPPORT) | {"bias", "control"}
 
 
 def test_sizing_file_that_is_not_utf8(tmp_path, capsys):
@@ -105,3 +105,25 @@ def test_sizing_file_that_is_not_utf8(tmp_path, capsys):
     layout_error = capsys.readouterr().err.strip()
     assert netlist_error.removeprefix("netlist: ") == layout_error.removeprefix("layout: ")
     assert str(path) in netlist_error
+
+
+@pytest.mark.parametrize("value", [-1, 4, 1.0, True, "1"])
+def test_control_outside_the_load_fingers_is_refused(tmp_path, value):
+    text = design.DEFAULT.read_text().replace("integrator = 1\n", f"integrator = {value!r}\n".replace("'", '"'))
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace("True", "true"))
+    with pytest.raises(design.SizingError, match="control.integrator"):
+        design.load(path)
+
+
+def test_control_of_the_last_fixed_finger_is_accepted(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(design.DEFAULT.read_text().replace("integrator = 1\n", "integrator = 3\n"))
+    assert design.load(path)["control"]["integrator"] == 3
+
+
+def test_missing_control_part_is_refused(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text(design.DEFAULT.read_text().replace("input = 0\n", ""))
+    with pytest.raises(design.SizingError, match=r"\[control\] must list"):
+        design.load(path)

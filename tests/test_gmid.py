@@ -35,8 +35,9 @@ def copied(tmp_path):
 
 def copy_sizes(sizes):
     copied = {name: {entry: dict(size) for entry, size in table.items()} for name, table in sizes.items()
-              if name != "bias"}
+              if name not in ("bias", "control")}
     copied["bias"] = dict(sizes["bias"])
+    copied["control"] = dict(sizes["control"])
     return copied
 
 

@@ -2,10 +2,10 @@ import subprocess
 
 import pytest
 
-from sulqa import loadtime
+from sulqa import design, loadtime, spice
 from sulqa.loadtime import LoadTimeError
 
-# log of a plain run of the qunit AC bench
+# log of a plain run of the qunit AC bench on the schematic netlist
 GOOD = """
 Note: No compatibility mode selected!
 
@@ -15,95 +15,155 @@ Circuit: * qunit_ac: differential impedance of one q-bank unit at 10.7 mhz, unit
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 Using SPARSE 1.3 as Direct Linear Solver
- Reference value :  0.00000e+00
+ Reference value :  0.00000e+00\r
 No. of Data Rows : 1
-icell = 5.934425613418615e-08
+icell = 5.445373582602109e-08
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 
 Using SPARSE 1.3 as Direct Linear Solver
 
 No. of Data Rows : 21
-zmag                =  1.935228e+06
-zphase              =  -1.294879e+02
-Netlist loading time= 8.89016
+zmag                =  3.080508e+06
+zphase              =  -1.641923e+02
+Netlist loading time= 9.57817
 Note: Simulation executed from .control section 
 """
 
 
-# parsing
+class FakeNgspice:
+    """Stands in for `ngspice -b`, writing a given log and exit status."""
 
-def test_good_output_parses():
-    figures = loadtime.parse_figures(GOOD)
-    assert figures == {"icell": 5.934425613418615e-08, "zmag": 1.935228e06, "zphase": -129.4879}
-    assert loadtime.parse_figures(GOOD, [loadtime.LOAD_TIME]) == {loadtime.LOAD_TIME: 8.89016}
+    def __init__(self, log, returncode=0):
+        self.log, self.returncode = log, returncode
+        self.folders = []
+
+    def __call__(self, command, cwd=None, stdout=None, **kwargs):
+        assert command[:2] == ["ngspice", "-b"]
+        self.folders.append(cwd)
+        stdout.write(self.log)
+        return subprocess.CompletedProcess(command, self.returncode)
+
+
+def run_with_log(tmp_path, monkeypatch, log, returncode=0, mode="plain"):
+    monkeypatch.setattr(spice.subprocess, "run", FakeNgspice(log, returncode))
+    return loadtime.run_once(tmp_path / f"extracted_{mode}_1", "* qunit_ac\n.end\n", mode)
+
+
+# one run
+
+@pytest.mark.parametrize("mode", sorted(loadtime.MODES))
+def test_good_output_parses(tmp_path, monkeypatch, mode):
+    seconds, load, figures = run_with_log(tmp_path, monkeypatch, GOOD, mode=mode)
+    assert figures == {"icell": 5.445373582602109e-08, "zmag": 3.080508e06, "zphase": -164.1923}
+    assert load == 9.57817
+    assert seconds >= 0
+    folder = tmp_path / f"extracted_{mode}_1"
+    assert (folder / ".spiceinit").read_text().splitlines() == loadtime.MODES[mode]
+    assert (folder / "deck.log").read_bytes() == GOOD.encode()
 
 
 @pytest.mark.parametrize("name", loadtime.FIGURES)
-def test_missing_figure_fails(name):
+def test_missing_figure_fails(tmp_path, monkeypatch, name):
     text = "\n".join(line for line in GOOD.splitlines() if not line.strip().startswith(name))
-    with pytest.raises(LoadTimeError, match=name):
-        loadtime.parse_figures(text)
+    with pytest.raises(LoadTimeError, match=f"extracted_plain_1: no {name}"):
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_missing_load_time_fails():
-    text = GOOD.replace("Netlist loading time= 8.89016", "")
-    with pytest.raises(LoadTimeError, match="loading"):
-        loadtime.parse_figures(text, [loadtime.LOAD_TIME])
+def test_missing_load_time_fails(tmp_path, monkeypatch):
+    text = GOOD.replace("Netlist loading time= 9.57817", "")
+    with pytest.raises(LoadTimeError, match="no Netlist loading time"):
+        run_with_log(tmp_path, monkeypatch, text)
 
 
 @pytest.mark.parametrize("value", [
-    "1.935228e+0x",
-    "1.935228e+06 at= 1.07e+07",
+    "3.080508e+0x",
+    "3.080508e+06 at= 1.07e+07",
     "nan",
     "inf",
-    "1_935_228",
+    "3_080_508",
     "",
-    "0x1d8e9c",
+    "0x2f013c",
     "*****",
 ])
-def test_garbled_value_fails(value):
-    text = GOOD.replace("1.935228e+06", value)
+def test_garbled_value_fails(tmp_path, monkeypatch, value):
+    text = GOOD.replace("3.080508e+06", value)
     with pytest.raises(LoadTimeError, match="zmag"):
-        loadtime.parse_figures(text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_garbled_line_is_not_a_figure():
-    text = GOOD.replace("zmag                =  1.935228e+06", "zmag 1.935228e+06")
+def test_garbled_load_time_fails(tmp_path, monkeypatch):
+    text = GOOD.replace("time= 9.57817", "time= 9.57.817")
+    with pytest.raises(LoadTimeError, match="Netlist loading time is not a number"):
+        run_with_log(tmp_path, monkeypatch, text)
+
+
+def test_garbled_line_is_not_a_figure(tmp_path, monkeypatch):
+    text = GOOD.replace("zmag                =  3.080508e+06", "zmag 3.080508e+06")
     with pytest.raises(LoadTimeError, match="no zmag"):
-        loadtime.parse_figures(text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_truncated_output_fails():
+def test_truncated_output_fails(tmp_path, monkeypatch):
     text = GOOD[: GOOD.index("zmag")]
     with pytest.raises(LoadTimeError, match="zmag"):
-        loadtime.parse_figures(text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_figure_printed_twice_fails():
+def test_figure_printed_twice_fails(tmp_path, monkeypatch):
     text = GOOD + "zmag = 1.5e+06\n"
     with pytest.raises(LoadTimeError, match="2 times"):
-        loadtime.parse_figures(text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_longer_name_is_not_taken():
+def test_longer_name_is_not_taken(tmp_path, monkeypatch):
     text = GOOD.replace("zmag                =", "zmag_plain =")
     with pytest.raises(LoadTimeError, match="no zmag"):
-        loadtime.parse_figures(text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_error_line_fails():
-    text = GOOD.replace(" Reference value :  0.00000e+00", " Reference value :  0.00000e+00Error: no such vector zm")
+@pytest.mark.parametrize("error", ["Error: no such vector zm", "error: no such vector zm"])
+def test_error_line_fails(tmp_path, monkeypatch, error):
+    # the error lands in the middle of the line, as ngspice's unbuffered stderr does in a merged log
+    text = GOOD.replace(" Reference value :  0.00000e+00\r", f" Reference value :  0.00000e+00{error}")
+    with pytest.raises(LoadTimeError, match="extracted_plain_1: .*no such vector"):
+        run_with_log(tmp_path, monkeypatch, text)
+
+
+def test_error_at_line_start_fails(tmp_path, monkeypatch):
+    text = GOOD.replace("No. of Data Rows : 21", "Error: no such vector zm\nNo. of Data Rows : 21")
     with pytest.raises(LoadTimeError, match="no such vector"):
-        loadtime.check_output(0, text)
+        run_with_log(tmp_path, monkeypatch, text)
 
 
-def test_nonzero_exit_fails():
-    with pytest.raises(LoadTimeError, match="exited with 1"):
-        loadtime.check_output(1, GOOD)
+def test_nonzero_exit_fails(tmp_path, monkeypatch):
+    with pytest.raises(LoadTimeError, match="extracted_plain_1: .*exited with 1"):
+        run_with_log(tmp_path, monkeypatch, GOOD, returncode=1)
 
 
-def test_clean_output_passes():
-    loadtime.check_output(0, GOOD)
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LoadTimeError, match="not on PATH"):
+        loadtime.run_once(tmp_path / "extracted_plain_1", "* qunit_ac\n.end\n", "plain")
+
+
+def test_clean_output_passes(tmp_path, monkeypatch):
+    run_with_log(tmp_path, monkeypatch, GOOD, mode="fast")
+
+
+# deck
+
+def test_bias_currents_follow_the_sizing():
+    sizes = design.load()
+    current = sizes["bias"]["qunit"]
+    deck = loadtime.render_deck("/x/qunit.spice", sizes)
+    assert f"inb ref nb {current}u" in deck.splitlines()
+    assert f"ipb pb 0 {current / 2}u" in deck.splitlines()
+
+    sizes["bias"]["qunit"] = 0.08
+    deck = loadtime.render_deck("/x/qunit.spice", sizes)
+    assert "inb ref nb 0.08u" in deck.splitlines()
+    assert "ipb pb 0 0.04u" in deck.splitlines()
+    assert '.include "/x/qunit.spice"' in deck
 
 
 # comparison

@@ -133,7 +133,7 @@ def test_layout_renders_the_netlists_too(tmp_path):
 
 # build folder and sizing file
 
-@pytest.mark.parametrize("target", ["signoff", "test", "loadtime", "compression", "tables"])
+@pytest.mark.parametrize("target", ["signoff", "test", "loadtime", "compression", "tables", "char-cells"])
 @pytest.mark.parametrize("setting", ["BUILD=elsewhere", "SIZES=tests/cases/sizing.toml"])
 def test_readers_of_build_refuse_other_settings(target, setting):
     result = make("-n", target, setting)

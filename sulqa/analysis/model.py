@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from sulqa import compression
+from sulqa import cells, compression
 from sulqa.analysis import budgets, gmid, stacks
 from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
 
@@ -12,10 +12,6 @@ LOAD = 20e-15
 # the common-mode sense of each node's feedback, which is not sized yet.
 WIRING = 30e-15
 CMFB_SENSE = 5e-15
-
-# bias branches from VDD besides the tails: the pfet line, the Q-bank NB line
-# and the trim reference, each at IREF
-BIAS_BRANCHES = 3
 
 DOUBLETS = ("integrator", "loss", "input")
 CROSS_PAIRS = ("qunit", "qbase", "trim")
@@ -227,7 +223,7 @@ def vdd_currents(sizes, q_code):
         "base": bias["qbase"],
         "Q bank": q_code * bias["qunit"],
         "common-mode feedback": 2 * bias["cmfb"],
-        "bias branches": BIAS_BRANCHES * bias["iref"],
+        "bias branches": cells.bias_supply(sizes),
     }
 
 

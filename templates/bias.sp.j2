@@ -1,0 +1,37 @@
+* bias: IREF mirrored to every tail and load line, the Q-bank and trim lines, and VCM
+{% import "devices.j2" as dev -%}
+{% set n = "sky130_fd_pr__nfet_01v8" -%}
+{% set p = "sky130_fd_pr__pfet_01v8" -%}
+.subckt bias VDD VSS IREF QTRIM VCM{% for line in lines %} {{ line.name }}{% endfor %} PB NBT PBT
+* IREF diode and the pfet master
+{{ dev.fet("Mref", n, "IREF", "IREF", "VSS", "VSS", r.n) }}
+{{ dev.fet("Mmaster", n, "PREF", "IREF", "VSS", "VSS", master) }}
+{{ dev.fet("Mpref", p, "PREF", "PREF", "VDD", "VDD", r.p) }}
+{% for line in lines %}
+
+* {{ line.name }}, {{ (line.current * 1000) | round(1) }} nA
+{% if line.kind == "n" %}
+{{ dev.fet("Mleg_" ~ line.name, p, line.name, "PREF", "VDD", "VDD", line.leg) }}
+{{ dev.fet("Md_" ~ line.name, n, line.name, line.name, "VSS", "VSS", line.diode) }}
+{% else %}
+{{ dev.fet("Mleg_" ~ line.name, n, line.name, "IREF", "VSS", "VSS", line.leg) }}
+{{ dev.fet("Md_" ~ line.name, p, line.name, line.name, "VDD", "VDD", line.diode) }}
+{% endif %}
+{% endfor %}
+
+* Q-bank sources, slaved to NB through a replica tail
+{{ dev.fet("Mrep", n, "PB", "NB", "VSS", "VSS", unit_tail) }}
+{{ dev.fet("Md_PB", p, "PB", "PB", "VDD", "VDD", unit_sources) }}
+
+* trim current, steered by QTRIM between the trim diode and VSS
+{{ dev.fet("Mleg_trim", p, "ST", "PREF", "VDD", "VDD", trim_leg) }}
+{{ dev.fet("Mon", p, "NBT", "VCM", "ST", "VDD", r.steer) }}
+{{ dev.fet("Moff", p, "VSS", "QTRIM", "ST", "VDD", r.steer) }}
+{{ dev.fet("Md_NBT", n, "NBT", "NBT", "VSS", "VSS", trim_tail) }}
+{{ dev.fet("Mrep_trim", n, "PBT", "NBT", "VSS", "VSS", trim_tail) }}
+{{ dev.fet("Md_PBT", p, "PBT", "PBT", "VDD", "VDD", trim_sources) }}
+
+* VCM at half the supply, each pfet in a well at its own source
+{{ dev.fet("Mvt", p, "VCM", "VCM", "VDD", "VDD", r.divider) }}
+{{ dev.fet("Mvb", p, "VSS", "VSS", "VCM", "VCM", r.divider) }}
+.ends

@@ -1,0 +1,9 @@
+* qbase: always-on cross-coupled nfet pair of the Q units' kind, fed by matched pfet sources
+{% import "devices.j2" as dev -%}
+{% set n = "sky130_fd_pr__nfet_01v8" -%}
+{% set p = "sky130_fd_pr__pfet_01v8" -%}
+.subckt qbase VDD VSS OUTP OUTN NB PB
+{{ dev.pair("Mx", n, "OUTP", "OUTN", "OUTN", "OUTP", "TAIL", "VSS", q.pair) }}
+{{ dev.fet("Mt", n, "TAIL", "NB", "VSS", "VSS", q.tail) }}
+{{ dev.pair("Mp", p, "OUTP", "OUTN", "PB", "PB", "VDD", "VDD", q.source) }}
+.ends

@@ -1,0 +1,224 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sulqa import corners, netlist, spice
+from sulqa.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+ECHO = "spice_echo.sp.j2"
+NFET = "spice_nfet.sp.j2"
+
+
+class ReadError(Exception):
+    pass
+
+
+@pytest.fixture(autouse=True)
+def templates(monkeypatch):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    monkeypatch.setattr(netlist, "TEMPLATES", CASES)
+
+
+def echo(runs, lines, names=("tt_27",), read=("supply", "gain"), **options):
+    return spice.sweep(ECHO, names, runs, read, context={"lines": lines}, **options)
+
+
+# good runs
+
+def test_figures_of_one_corner(tmp_path):
+    found = echo(tmp_path, ["echo gain = 2.5e-3"])
+    assert found == {"tt_27": {"supply": 1.8, "gain": 2.5e-3}}
+    assert (tmp_path / "tt_27" / "spice_echo.log").is_file()
+
+
+def test_context_as_a_function_of_the_corner(tmp_path):
+    def context(name, corner):
+        return {"lines": [f"echo temperature = {corner['temp']}", f"echo vdd = {corner['vdd']}"]}
+
+    found = spice.sweep(ECHO, ["ss_125", "ff_m40"], tmp_path, ["temperature", "vdd"], context=context)
+    assert found == {"ss_125": {"temperature": 125.0, "vdd": 1.8}, "ff_m40": {"temperature": -40.0, "vdd": 1.8}}
+
+
+def test_reader_gets_the_log_and_the_run_folder(tmp_path):
+    seen = []
+
+    def read(text, folder):
+        seen.append(folder)
+        return spice.figures(text, ["gain"]) | {"files": sorted(path.name for path in folder.iterdir())}
+
+    found = echo(tmp_path, ["echo gain = 4"], read=read)
+    assert seen == [tmp_path / "tt_27"]
+    assert found["tt_27"]["gain"] == 4
+    assert {"spice_echo.sp", "spice_echo.log"} <= set(found["tt_27"]["files"])
+
+
+@pytest.mark.parametrize("names", [["ss_125", "tt_m40", "ff_27"], ["ff_27", "tt_m40", "ss_125"]])
+def test_two_workers_keep_the_order_of_the_corners(tmp_path, names):
+    def context(name, corner):
+        return {"lines": [f"echo temperature = {corner['temp']}"]}
+
+    found = spice.sweep(ECHO, names, tmp_path, ["temperature"], context=context, workers=2)
+    every = corners.load()
+    assert list(found) == names
+    assert [found[name]["temperature"] for name in names] == [every[name]["temp"] for name in names]
+
+
+def test_nfet_at_tt_27(tmp_path):
+    found = spice.sweep(NFET, ["tt_27"], tmp_path, ["id"])
+    assert 1e-8 < found["tt_27"]["id"] < 1e-4
+
+
+# ngspice failures
+
+def test_broken_deck_names_corner_and_deck(tmp_path):
+    def context(name, corner):
+        return {"lines": ["echo gain = 1"] + (["alter @vnone[dc] = 1"] if name == "ss_27" else [])}
+
+    with pytest.raises(SpiceError, match=r"^ss_27: spice_echo\.sp\.j2: .*no such device"):
+        spice.sweep(ECHO, ["tt_27", "ss_27"], tmp_path, ["gain"], context=context, workers=2)
+    assert (tmp_path / "tt_27" / "spice_echo.log").is_file()
+
+
+def test_error_in_the_middle_of_a_line_fails(tmp_path):
+    lines = [f"echo value{index} = {index}.123456789" for index in range(400)] + ["alter @vnone[dc] = 1"]
+    with pytest.raises(SpiceError, match="tt_27: .*no such device"):
+        echo(tmp_path, lines, read=["value0"])
+
+
+def test_nonzero_exit_fails(tmp_path):
+    with pytest.raises(SpiceError, match="tt_27: .*exited with 1"):
+        echo(tmp_path, ["echo gain = 1", f"source {tmp_path / 'absent.sp'}"])
+
+
+def test_template_error_names_corner_and_deck(tmp_path):
+    with pytest.raises(SpiceError, match=r"tt_27: spice_echo\.sp\.j2: .*lines"):
+        spice.sweep(ECHO, ["tt_27"], tmp_path, ["supply"])
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(SpiceError, match=r"tt_27: spice_absent\.sp\.j2"):
+        spice.sweep("spice_absent.sp.j2", ["tt_27"], tmp_path, ["supply"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceError, match="tt_27: .*ngspice is not on PATH"):
+        echo(tmp_path, ["echo gain = 1"])
+
+
+def test_failed_run_empties_the_folder_first(tmp_path):
+    stale = tmp_path / "tt_27" / "transfer.dat"
+    stale.parent.mkdir()
+    stale.write_text("old\n")
+    with pytest.raises(SpiceError):
+        echo(tmp_path, ["alter @vnone[dc] = 1"])
+    assert not stale.exists()
+    assert (tmp_path / "tt_27" / "spice_echo.log").is_file()
+
+
+# figures
+
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(SpiceError, match="tt_27: .*no gain"):
+        echo(tmp_path, ["echo loss = 1"])
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    with pytest.raises(SpiceError, match="tt_27: .*gain is printed 2 times"):
+        echo(tmp_path, ["echo gain = 1", "echo gain = 1"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "nan", "inf", "-inf", "1e999", "0x1f", "2.5e", "1_000"])
+def test_garbled_value_fails(tmp_path, value):
+    with pytest.raises(SpiceError, match="tt_27: .*gain is not a number"):
+        echo(tmp_path, [f"echo gain = {value}"])
+
+
+@pytest.mark.parametrize("line", ["echo gain =", "echo gain = 1 2", "echo gain 1", "echo gain_x = 1"])
+def test_garbled_line_is_no_figure(tmp_path, line):
+    with pytest.raises(SpiceError, match="tt_27: .*no gain"):
+        echo(tmp_path, [line])
+
+
+# readers
+
+def test_reader_error_of_a_listed_type_names_the_corner(tmp_path):
+    def read(text, folder):
+        if folder.name == "ss_27":
+            raise ReadError("transfer.dat has 3 rows")
+        return 1
+
+    with pytest.raises(SpiceError, match=r"ss_27: spice_echo\.sp\.j2: transfer\.dat has 3 rows"):
+        echo(tmp_path, ["echo gain = 1"], names=["tt_27", "ss_27"], read=read, errors=(ReadError,))
+
+
+def test_reader_error_of_another_type_is_not_hidden(tmp_path):
+    def read(text, folder):
+        raise ReadError("transfer.dat has 3 rows")
+
+    with pytest.raises(ReadError):
+        echo(tmp_path, ["echo gain = 1"], read=read)
+
+
+# corners and limits
+
+def test_unknown_corner_fails_before_any_run(tmp_path):
+    with pytest.raises(corners.CornerError, match="xx_99"):
+        echo(tmp_path / "runs", ["echo gain = 1"], names=["tt_27", "xx_99"])
+    assert not (tmp_path / "runs").exists()
+
+
+def test_limits_of_another_kit_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "nokit"\n\n[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(corners.CornerError, match="nokit"):
+        echo(tmp_path / "runs", ["echo gain = 1"], limits=limits)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(corners.CornerError, match="cannot read"):
+        echo(tmp_path / "runs", ["echo gain = 1"], limits=tmp_path / "absent.toml")
+
+
+# mismatch seeds
+
+@pytest.mark.parametrize("seeds", [[0], [True], [1, 1], [], [-3], [1.5], ["2"], [2, 7, 2]])
+def test_bad_seeds_fail_before_any_run(tmp_path, seeds):
+    with pytest.raises(SpiceError, match="seed"):
+        echo(tmp_path / "runs", ["echo gain = 1"], seeds=seeds)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_seed_reaches_the_deck_and_its_own_folder(tmp_path):
+    def context(name, corner):
+        return {"lines": ["echo gain = 1"]}
+
+    def read(text, folder):
+        return folder.name
+
+    found = spice.sweep(ECHO, ["tt_27", "ss_125"], tmp_path, read, context=context, seeds=[3, 1])
+    assert found == {("tt_27", 3): "tt_27_mm3", ("tt_27", 1): "tt_27_mm1",
+                     ("ss_125", 3): "ss_125_mm3", ("ss_125", 1): "ss_125_mm1"}
+    assert "corner ss_125 (ss_mm)" in (tmp_path / "ss_125_mm1" / "spice_echo.sp").read_text()
+
+
+def test_samples_run_on_spread_seeds(tmp_path):
+    # nearby seeds start ngspice's draws alike, so sample k gets SEED_STEP k
+    def read(text, folder):
+        return spice.figures(text, ["seed"])["seed"]
+
+    found = spice.sweep(ECHO, ["tt_27"], tmp_path, read, context=lambda name, corner: {"lines": []},
+                        seeds=[1, 2])
+    assert found == {("tt_27", 1): spice.SEED_STEP, ("tt_27", 2): 2 * spice.SEED_STEP}
+
+
+def test_same_seed_repeats_and_another_differs(tmp_path):
+    first = spice.sweep(NFET, ["tt_27"], tmp_path / "first", ["id"], seeds=[1, 2], workers=2)
+    again = spice.sweep(NFET, ["tt_27"], tmp_path / "again", ["id"], seeds=[1])
+    deck = (tmp_path / "first" / "tt_27_mm2" / "spice_nfet.sp").read_text()
+    assert f".option seed={2 * spice.SEED_STEP}\n" in deck
+    assert again[("tt_27", 1)]["id"] == first[("tt_27", 1)]["id"]
+    assert first[("tt_27", 2)]["id"] != first[("tt_27", 1)]["id"]
