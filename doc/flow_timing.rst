@@ -19,7 +19,8 @@ working devices and ten dummies) and 37 parasitic capacitors. The script
 removes that file and runs ``signoff extract`` again on every run, so a size
 change is never timed on an old extraction. The unit is
 enabled (EN at 1.8 V, ENB at 0 V). NB and PB come from diode-connected
-references of the tail and source sizes, fed by 60 nA and 30 nA. Both outputs
+references of the tail and source sizes, fed by the unit's current from the
+sizing file (``bias.qunit``, 55 nA) and by half of it. Both outputs
 are held at 0.9 V through 1 kH chokes, so the DC point is pinned while the
 feed loads the unit by less than 1e-4 at 10.7 MHz. A 1 A AC current is pushed
 into OUTP and pulled out of OUTN, and the sweep runs from 1 MHz to 100 MHz at
@@ -30,7 +31,8 @@ point (``icell``) and the magnitude and phase of the differential impedance at
 10.7 MHz (``zmag``, ``zphase``, found by ``meas``).
 
 Every run is one ``ngspice -b`` process in its own folder under
-``build/loadtime/``, with ``set num_threads=1`` in its ``.spiceinit``. The
+``build/loadtime/``, started by ``sulqa.spice.run`` with
+``set num_threads=1`` in its ``.spiceinit``. The
 plain mode has only that line and the fast mode adds the two variables. Each
 mode is run three times on the extracted netlist and, for reference, on the
 schematic ``build/netlist/qunit.spice``, with the modes alternating run by run.
@@ -41,45 +43,45 @@ same netlist by more than 1e-6 relative.
 Results
 -------
 
-The figures below were made on 2026-12-20 with ``python3 -m sulqa.loadtime``
-(ngspice-45). Times are medians of three runs. Wall time is measured around
-the ngspice process and load time is ngspice's own "Netlist loading time".
+The figures below were made on 2026-12-20 with ``make loadtime`` on a fresh
+clone of commit f0d71bb (ngspice-45), on two cores (``taskset -c 6,7``) while
+other jobs ran on the machine. Times are medians of three runs. Wall time is
+measured around the ngspice process and load time is ngspice's own "Netlist
+loading time".
 
 =========  =====  ==========  ==========  ===================
 Netlist    Mode   Wall (s)    Load (s)    Wall range (s)
 =========  =====  ==========  ==========  ===================
-extracted  plain  10.01       9.81        9.11 to 11.77
-extracted  fast   9.52        9.28        8.91 to 11.41
-schematic  plain  9.24        9.07        8.68 to 9.64
-schematic  fast   8.77        8.60        8.66 to 9.48
+extracted  plain  11.50       11.31       9.70 to 11.96
+extracted  fast   12.08       11.87       10.32 to 13.25
+schematic  plain  12.03       11.79       9.98 to 13.00
+schematic  fast   11.21       11.02       10.06 to 12.25
 =========  =====  ==========  ==========  ===================
 
-The two variables make no difference we can measure on this cell. The fast
-mode came out 5 % quicker in this run, but an earlier run of the same command
-that day had it slower (fast over plain wall time 1.055 for the extracted and
-1.084 for the schematic netlist), and the spread between repeats of one mode
-is larger than either difference. Note that a 17-device cell shows none of the
-saving measured on 872 devices. Nearly all of the run is the load, which is
-the same for the schematic and the extracted netlist, and we did not time the
-872-device netlist here. Other jobs were running on the same 8-core machine
-during both runs.
+The two variables make no difference we can measure on this cell. Fast over
+plain wall time came out 1.050 for the extracted and 0.932 for the schematic
+netlist, and the spread between repeats of one mode is larger than either
+difference. Note that a 17-device cell shows none of the saving measured on
+872 devices. Nearly all of the run is the load, which is the same for the
+schematic and the extracted netlist, and we did not time the 872-device
+netlist here.
 
 =========  =====  ==============  ==============  ==============
 Netlist    Mode   icell (A)       zmag (ohm)      zphase (deg)
 =========  =====  ==============  ==============  ==============
-extracted  plain  5.934426e-08    1.935228e+06    -129.4879
-extracted  fast   5.934426e-08    1.935228e+06    -129.4879
-schematic  plain  5.934431e-08    2.878650e+06    -161.0381
-schematic  fast   5.934431e-08    2.878650e+06    -161.0381
+extracted  plain  5.445368e-08    2.109014e+06    -131.2229
+extracted  fast   5.445368e-08    2.109014e+06    -131.2229
+schematic  plain  5.445374e-08    3.080508e+06    -164.1923
+schematic  fast   5.445374e-08    3.080508e+06    -164.1923
 =========  =====  ==============  ==============  ==============
 
 The figures of the two modes agree. They are identical in every digit ngspice
 prints, which is seven significant digits for the ``meas`` results and sixteen
 for ``icell``, in all six runs of each netlist. As a check on the bench, the
 impedance at 10.7 MHz corresponds to a differential conductance of
--0.33 uS in parallel with 5.9 fF on the extracted unit, and to the same
-conductance with 1.7 fF on the schematic. The negative conductance of the
-cross-coupled pair is what the unit is there for, and the 4.3 fF between the
+-0.31 uS in parallel with 5.3 fF on the extracted unit, and to the same
+conductance with 1.3 fF on the schematic. The negative conductance of the
+cross-coupled pair is what the unit is there for, and the 4.0 fF between the
 two netlists is the extracted wiring.
 
 Only the ``tt`` corner at 27 C was run, with the unit enabled. The disabled

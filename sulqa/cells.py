@@ -16,26 +16,36 @@ def finger(size, count=1):
     return {"w": width * count / 1000, "l": size["l"], "fingers": count}
 
 
-def leg(reference, current, iref, where):
-    """A mirror leg of the reference's length, its width scaled to current / iref on the grid."""
-    width = pdk.snap(pdk.to_nm(reference["w"]) * current / iref)
-    if width < pdk.RULES["gate_width"]:
-        raise CellError(f"the {where} leg would be {width / 1000} um wide, under the least width")
-    return {"w": width / 1000, "l": reference["l"], "fingers": 1}
+def unit(sizes):
+    """Current of one mirror finger in uA: IREF over the fingers of its diode."""
+    return sizes["bias"]["iref"] / sizes["reference"]["n"]["fingers"]
+
+
+def leg(sizes, kind, current, where):
+    """A mirror leg of whole fingers of the reference device, carrying current (uA).
+
+    Narrow legs scaled by width alone carry several times their share, because
+    the threshold of a narrow device differs from that of a wide one, so every
+    leg is a number of fingers of the reference's own finger.
+    """
+    reference = sizes["reference"]["n" if kind == "n" else "p"]
+    count = current / unit(sizes)
+    fingers = round(count)
+    if fingers < 1 or abs(count - fingers) > 1e-6 * count:
+        raise CellError(f"the {where} line's {current * 1000:.4g} nA is not a whole number of mirror fingers "
+                        f"at {unit(sizes) * 1000:.4g} nA each")
+    return finger(reference, fingers)
 
 
 def lines(sizes):
     """Every bias line: its diode, the current through it and the mirror leg that feeds it."""
     bias = sizes["bias"]
-    reference = sizes["reference"]
-    iref = bias["iref"]
     found = []
 
     def add(name, kind, diode, current):
         # an nfet diode is fed from the pfet master, a pfet diode sinks into the IREF mirror
-        source = reference["p"] if kind == "n" else reference["n"]
         found.append({"name": name, "kind": kind, "diode": diode, "current": current,
-                      "leg": leg(source, current, iref, name)})
+                      "leg": leg(sizes, "p" if kind == "n" else "n", current, name)})
 
     for line, part in (("I", "integrator"), ("L", "loss"), ("N", "input")):
         tail, load = sizes[part]["tail"], sizes[part]["load"]
@@ -49,12 +59,13 @@ def lines(sizes):
 def bias_supply(sizes):
     """Designed VDD current of the bias cell in uA, QTRIM at VSS.
 
-    The pfet master carries IREF, every line its own current, the Q-bank
-    replica one unit, and the trim leg its full current, which QTRIM only
-    steers. The VCM divider's few nA are left out.
+    The pfet master carries its fingers' share of IREF, every line its own
+    current, the Q-bank replica one unit, and the trim leg its full current,
+    which QTRIM only steers. The VCM divider's few nA are left out.
     """
     bias = sizes["bias"]
-    return bias["iref"] + sum(line["current"] for line in lines(sizes)) + bias["qunit"] + bias["trim"]
+    master = unit(sizes) * sizes["reference"]["p"]["fingers"]
+    return master + sum(line["current"] for line in lines(sizes)) + bias["qunit"] + bias["trim"]
 
 
 def bias_context(sizes):
@@ -64,8 +75,8 @@ def bias_context(sizes):
     return {
         "r": reference,
         "lines": lines(sizes),
-        "master": leg(reference["n"], bias["iref"], bias["iref"], "master"),
-        "trim_leg": leg(reference["p"], bias["trim"], bias["iref"], "trim"),
+        "master": leg(sizes, "n", unit(sizes) * reference["p"]["fingers"], "master"),
+        "trim_leg": leg(sizes, "p", bias["trim"], "trim"),
         "unit_tail": sizes["qunit"]["tail"],
         "unit_sources": finger(sizes["qunit"]["source"], 2),
         "trim_tail": trim["tail"],

@@ -154,7 +154,9 @@ def test_cli_wrong_kit(tmp_path, capsys):
 
 def test_cli_sizes_other_than_the_tables(tmp_path, capsys):
     path = tmp_path / "other.toml"
-    path.write_text(design.DEFAULT.read_text().replace("integrator = 5.4", "integrator = 5.5"))
+    text = design.DEFAULT.read_text()
+    assert "integrator = 5.5\n" in text
+    path.write_text(text.replace("integrator = 5.5\n", "integrator = 5.72\n"))
     assert analysis.main(["--sizes", str(path)]) == 2
     assert "run make tables" in capsys.readouterr().err
 

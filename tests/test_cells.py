@@ -62,29 +62,32 @@ def test_input_transconductor_has_no_controlled_load():
     assert not [device for device in devices(text) if "CMC" in device[1:5]]
 
 
-def test_bias_legs_scale_with_their_line_current():
+def test_bias_legs_are_whole_fingers_of_the_reference():
     legs = {line["name"]: line for line in cells.lines(SIZES)}
-    assert legs["NB_I"]["current"] == pytest.approx(5.4 / 4)
-    assert legs["NB_I"]["leg"]["w"] == pytest.approx(10.8)
-    assert legs["PB_L"]["current"] == pytest.approx(2.4 / 4)
-    assert legs["PB_L"]["leg"]["w"] == pytest.approx(4.8)
-    assert legs["NB"]["leg"]["w"] == pytest.approx(0.44)
+    assert cells.unit(SIZES) == pytest.approx(0.055)
+    assert legs["NB_I"]["current"] == pytest.approx(5.5 / 4)
+    assert legs["NB_I"]["leg"] == {"w": 25.0, "l": 4.0, "fingers": 25}
+    assert legs["PB_L"]["leg"] == {"w": 11.0, "l": 4.0, "fingers": 11}
+    assert legs["NB"]["leg"] == {"w": 1.0, "l": 4.0, "fingers": 1}
+    assert legs["NB"]["diode"] == {"w": 0.42, "l": 4.0, "fingers": 1}
 
 
-def test_leg_under_the_least_width_is_refused():
-    sizes = {**SIZES, "bias": {**SIZES["bias"], "qunit": 0.05}}
-    with pytest.raises(cells.CellError, match="NB leg"):
+@pytest.mark.parametrize("current", [0.0549, 0.0551, 0.0275, 5.45])
+def test_line_off_the_finger_current_is_refused(current):
+    # 5.45 uA over four tail fingers is 24.77 fingers of 55 nA
+    sizes = {**SIZES, "bias": {**SIZES["bias"], "qunit": current, "integrator": current}}
+    with pytest.raises(cells.CellError, match="whole number of mirror fingers"):
         cells.lines(sizes)
 
 
-def test_leg_just_at_the_least_width_is_accepted():
-    # 8 um at 1 uA gives 0.42 um at 52.5 nA
-    sizes = {**SIZES, "bias": {**SIZES["bias"], "qunit": 0.0525}}
-    assert {line["name"]: line for line in cells.lines(sizes)}["NB"]["leg"]["w"] == pytest.approx(0.42)
+def test_line_of_many_fingers_is_accepted():
+    sizes = {**SIZES, "bias": {**SIZES["bias"], "qunit": 0.11}}
+    assert {line["name"]: line for line in cells.lines(sizes)}["NB"]["leg"]["fingers"] == 2
 
 
 def test_designed_bias_supply():
-    assert cells.bias_supply(SIZES) == pytest.approx(1 + 5.845 + 0.055 + 0.11)
+    # master 1.1, lines 1.375 + 1.375 + 1.21 + 0.605 + 0.275 + 0.275 + 0.77 + 0.055, replica and trim
+    assert cells.bias_supply(SIZES) == pytest.approx(1.1 + 5.94 + 0.055 + 0.11)
 
 
 @pytest.mark.parametrize("cell, name", [("ota", "gm_x"), ("ota", None), ("mirror", None)])

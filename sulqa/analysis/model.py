@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from sulqa import cells, compression
+from sulqa import compression
+from sulqa.cells import bias_supply
 from sulqa.analysis import budgets, gmid, stacks
 from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
 
@@ -223,7 +224,7 @@ def vdd_currents(sizes, q_code):
         "base": bias["qbase"],
         "Q bank": q_code * bias["qunit"],
         "common-mode feedback": 2 * bias["cmfb"],
-        "bias branches": cells.bias_supply(sizes),
+        "bias branches": bias_supply(sizes),
     }
 
 
