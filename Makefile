@@ -73,6 +73,7 @@ analysis:
 # The cells from their templates at the fifteen corners, and the counted shift
 # from them with 30 mismatch samples at tt; both write committed tables.
 char-cells:
+	$(PYTHON) -m sulqa.char.supply --workers $(WORKERS) --runs $(BUILD)/run/char/supply
 	$(PYTHON) -m sulqa.char.cells --workers $(WORKERS) --runs $(BUILD)/run/char/cells
 	$(PYTHON) -m sulqa.char.shift --workers $(WORKERS) --runs $(BUILD)/run/char/shift
 

@@ -8,18 +8,18 @@ The design
 
 Everything is written per half circuit: device transconductance, and capacitance from one net to the virtual ground. A floating capacitor counts twice per side, and a cross-coupled pair of device transconductance g presents -g per side.
 
-The two integrators and the loss gm_q are multi-tanh doublets. Each is two nfet pairs of 4 um fingers at 0.5 um, eight fingers against two (a width ratio of 4), crossed so that their offsets cancel, with a pfet load per output. The Q unit is a 0.42/0.25 um cross-coupled pair at 27.5 nA a device, and the base cell and the trim are the same pair repeated 46 and 2 times at the same current density.
+The two integrators and the loss gm_q are multi-tanh doublets. Each is two nfet pairs of 4 um fingers at 0.5 um, eight fingers against two (a width ratio of 4), crossed so that their offsets cancel, with a pfet load of four fingers per output. One finger of each load is driven by the node's common-mode feedback and is drawn shorter than the other three (the ``[control]`` table of the sizing file). The Q unit is a 0.42/0.25 um cross-coupled pair at 27.5 nA a device, and the base cell and the trim are the same pair repeated 46 and 2 times at the same current density.
 
-==========  =====================================  ===========  ============================
-part        devices                                tail         role
-==========  =====================================  ===========  ============================
-integrator  big 32/0.5 (8 fingers), small 8/0.5    2 x 5.4 uA   gm_w1 and gm_w2, 77 uS at tt
-loss        big 16/0.5 (4 fingers), small 4/0.5    2 x 2.4 uA   gm_q, 0.447 gm_w
-input       big 1.68/0.25 (4 fingers), small 0.42  2 x 0.27 uA  gm_in, near gm_w / 20
-qunit       pair 0.42/0.25, tail 0.42/4            55 nA        one unit, u near 0.0081
-qbase       46 units                               2.53 uA      cancels most of the loss
-trim        2 units                                0.11 uA      QTRIM at VDD
-==========  =====================================  ===========  ============================
+==========  =====================================  ============  ============================
+part        devices                                tail          role
+==========  =====================================  ============  ============================
+integrator  big 32/0.5 (8 fingers), small 8/0.5    2 x 5.5 uA    gm_w1 and gm_w2, 78 uS at tt
+loss        big 16/0.5 (4 fingers), small 4/0.5    2 x 2.42 uA   gm_q, 0.443 gm_w
+input       big 1.68/0.25 (4 fingers), small 0.42  2 x 0.275 uA  gm_in, near gm_w / 20
+qunit       pair 0.42/0.25, tail 0.42/4            55 nA         one unit, u near 0.0080
+qbase       46 units                               2.53 uA       cancels most of the loss
+trim        2 units                                0.11 uA       QTRIM at VDD
+==========  =====================================  ============  ============================
 
 Each node carries a floating cap_mim_m3_1 made of two plates laid in opposite senses (165 fF on BP and 237 fF on LP), and an F bank of 127 units of two 0.76/1 um MOScaps.
 
@@ -30,7 +30,7 @@ Three generators sweep the kit's models in ngspice at every corner of ``signoff/
 
 ``python3 -m sulqa.analysis.gmid`` sweeps one finger of every transistor geometry in the sizing file (switches and the MOScap left out), nfets at VDS = 0.5 V and pfets at 0.9 V with the source on its rail, and resamples gm/ID, gds/ID, Vdsat, the gate, gate-drain and drain-body capacitances and fT onto a grid of current density (1e-9 to 1e-5 A/um for nfets, to 3.2e-6 A/um for pfets, four points a decade). It also measures the MOScap on and off and the MIM plates by AC at 10.7 MHz.
 
-``python3 -m sulqa.compression`` runs the DC transfer of the Q pair and of the two doublets with ideal tails, giving each cell's gm and the drop of its describing function up to 60 mV, and the doublets' input capacitance against differential bias by AC. See doc/osc_compression.rst.
+``python3 -m sulqa.compression`` runs the DC transfer of the Q pair and of the two doublets with ideal tails, giving each cell's gm and the drop of its describing function up to 60 mV, and the doublets' input capacitance against differential bias by AC. See Oscillation frequency and integrator compression.
 
 ``python3 -m sulqa.analysis.stacks`` finds the op point of every stack with its bias mirror, the drawn Q unit's admittance on and off by AC, and the damping of a loop of two design doublets with no loss of its own, which gives the loss taken by the integrators' excess phase.
 
@@ -44,14 +44,14 @@ The loss L is gm_q plus the output conductance of every transconductor on both n
 ================  ==================  ==============================================
 figure            range over corners  limit
 ================  ==================  ==============================================
-L (gm_w)          0.461 to 0.469
-excess phase      0.028 to 0.038      read from the loop run
-base (gm_w)       0.371 to 0.398
-D                 0.067 to 0.090      Q of 11.1 to 14.9 at code 0
-u                 0.0078 to 0.0084    the drawn cell's step, 3 % under its pair's gm
-16 u_min - D_max  0.035               at least 2 u_max = 0.0168
-D_min             0.067               at least 1/22 + u_max = 0.0539
-u / L             1.81 % at sf_m40    at most 2 %
+L (gm_w)          0.457 to 0.465
+excess phase      0.028 to 0.037      read from the loop run
+base (gm_w)       0.365 to 0.391
+D                 0.070 to 0.092      Q of 10.9 to 14.3 at code 0
+u                 0.0077 to 0.0083    the drawn cell's step, 3 % under its pair's gm
+16 u_min - D_max  0.031               at least 2 u_max = 0.0165
+D_min             0.070               at least 1/22 + u_max = 0.0537
+u / L             1.79 % at sf_m40    at most 2 %
 ================  ==================  ==============================================
 
 The excess-phase loss is larger than the gate-drain zero alone would give. One doublet driven alone with its outputs held lags by 0.019 rad at tt and 27 C, so two of them would take 0.038 of damping, against the 0.031 the loop shows. In the loop part of the gate-drain current returns through the input node, and the test ``tests/test_excess_phase.py`` holds the two within 35 %.
@@ -61,16 +61,16 @@ Capacitance and the F codes
 
 At F code 0, BP carries 894 to 929 fF per side and LP 792 to 812 fF. Of BP at tt and -40 C, the MIM gives 332 fF, the F bank's units off 175 fF, the base 124 fF, the doublets' gates 120 fF, the Q bank off 75 fF, the doublets' drains 37 fF, and the 20 fF load, an estimate of 30 fF of wiring and 5 fF for the common-mode sense. The wiring and sense are estimates until the layout is extracted.
 
-=========================  ============================  ========================
-figure                     worst corner                  limit
-=========================  ============================  ========================
-f0 at code 0               11.59 MHz at fs_125 (+8.3 %)  above 10.7 MHz by 3 %
-f0 at code 127             9.80 MHz at sf_m40 (-8.4 %)   below 10.7 MHz by 3 %
-F step                     0.535 % at sf_m40             at most 0.55 %
-f0 move per Q code         0.016 % at ss_m40             at most 0.06 %
-f0 move of the whole trim  0.031 % at ss_m40             at most two codes' worth
-fT over f0 at code 0       11.2 (qunit.pair, ss_125)     at least 10
-=========================  ============================  ========================
+=========================  =============================  ========================
+figure                     worst corner                   limit
+=========================  =============================  ========================
+f0 at code 0               11.79 MHz at fs_125 (+10.2 %)  above 10.7 MHz by 3 %
+f0 at code 127             9.97 MHz at sf_m40 (-6.8 %)    below 10.7 MHz by 3 %
+F step                     0.535 % at sf_m40              at most 0.55 %
+f0 move per Q code         0.016 % at ss_m40              at most 0.06 %
+f0 move of the whole trim  0.031 % at ss_m40              at most two codes' worth
+fT over f0 at code 0       11.0 (qunit.pair, ss_125)      at least 10
+=========================  =============================  ========================
 
 The F step is greatest at code 0, where the capacitance is least, and a unit is one unit at every code, so the MSB transition steps by one unit like the others. The mismatch of the binary groups is not in this figure.
 
@@ -82,34 +82,34 @@ The tuner lands high by the counted shift and by the f0 move of backing off two 
 ======  =========  =====  ========  ============  =======
 corner  half step  count  back-off  shift spread  sum
 ======  =========  =====  ========  ============  =======
-tt_m40  0.173 %    0.02   0.001 %   0.027 %       0.221 %
-tt_27   0.195 %    0.02   0.000 %   0.021 %       0.236 %
-tt_125  0.236 %    0.02   0.002 %   0.027 %       0.286 %
-ss_125  0.235 %    0.02   0.004 %   0.026 %       0.285 %
-ff_125  0.237 %    0.02   0.000 %   0.028 %       0.285 %
+tt_m40  0.170 %    0.02   0.001 %   0.026 %       0.218 %
+tt_27   0.192 %    0.02   0.000 %   0.021 %       0.233 %
+tt_125  0.232 %    0.02   0.002 %   0.027 %       0.281 %
+ss_125  0.231 %    0.02   0.004 %   0.026 %       0.280 %
+ff_125  0.234 %    0.02   0.000 %   0.028 %       0.282 %
 ======  =========  =====  ========  ============  =======
 
-At every corner at 125 C the sum lies between 0.285 and 0.286 %, and at 27 C between 0.235 and 0.238 %.
+At every corner at 125 C the sum lies between 0.280 and 0.282 %, and at 27 C between 0.231 and 0.234 %.
 
-The largest sum is 0.286 % (tt_125) against 0.42 %, which leaves 0.13 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 19.7 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
+The largest sum is 0.282 % (ff_125) against 0.42 %, which leaves 0.14 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 20.0 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
 
-The counted shift itself runs from -0.006 % to +0.050 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.016 % of it. The Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit.
+The counted shift itself runs from -0.006 % to +0.050 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.015 % of it. The Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit.
 
 Supply, headroom, trim and area
 -------------------------------
 
-At the Q = 20 code the supply is 36.7 uA at most (ss_125) against 60 uA: 21.6 for the integrators, 4.8 for gm_q, 0.54 for gm_in, 2.53 for the base, 0.17 to 0.28 for the Q bank, 3 for the common-mode feedback of both nodes (an estimate of 1.5 uA a node), 3 for three bias branches at IREF and 1 for IREF itself. The feedback and bias cells are not sized yet.
+At the Q = 20 code the supply is 44.6 uA at most (ss_27, ss_125, fs_27 and fs_125, which take Q code 5) against 60 uA: 22.0 for the integrators, 4.84 for gm_q, 0.55 for gm_in, 2.53 for the base, 0.11 to 0.28 for the Q bank, 5.5 for the common-mode feedback of both nodes (2.75 uA a node), 7.81 for the legs of the bias cell as designed (``sulqa.cells.bias_supply``) and 1.1 for IREF itself. In ``python3 -m sulqa.char.supply`` (part of ``make char-cells``, run on 2026-12-20) the bias cell alone drew 7.78 to 8.12 uA from VDD over the corners against the 7.81 uA designed, because its mirror legs sit at other drain voltages than their diodes.
 
-At ss and -40 C the least Vds - Vdsat is 133 mV (``input.tail``) against 50 mV. The tails run at 0.93 to 1.00 of their reference because the reference diode sits at its Vgs and the tail near 0.24 V, and the budgets take those currents.
+At ss and -40 C the least Vds - Vdsat is 132 mV (``input.tail``) against 50 mV. The tails run at 0.93 to 1.00 of their reference because the reference diode sits at its Vgs and the tail near 0.24 V, and the budgets take those currents.
 
 The trim is two units at every corner because it is the unit's pair at twice the unit's current.
 
-The area estimate counts the banks as arrays of the drawn unit cells, each with its own guard ring and dummies, in grids of 42 places for the Q bank and 156 for each F bank (a ring of dummy units around the units). That gives 16,900 um2 for the Q bank and 15,200 um2 for the two F banks, which the arrays' shared ring can only shrink. The parts not drawn yet count each finger as its width plus 0.6 um by its length plus 0.6 um, three times over for routing and wells (1,900 um2 for the doublets, 1,700 um2 for the base and trim), and the MIM plates count 1.3 times over. The sum is 36,000 um2 against 50,000 um2. The common-mode feedback, the bias and the drivers of the banks are not in it, so only the layout's own figure counts.
+The area estimate counts the banks as arrays of the drawn unit cells, each with its own guard ring and dummies, in grids of 42 places for the Q bank and 156 for each F bank (a ring of dummy units around the units). That gives 16,900 um2 for the Q bank and 15,200 um2 for the two F banks, which the arrays' shared ring can only shrink. The parts not drawn yet count each finger as its width plus 0.6 um by its length plus 0.6 um, three times over for routing and wells (2,050 um2 for the doublets, 1,700 um2 for the base and trim), and the MIM plates count 1.3 times over. The sum is 36,200 um2 against 50,000 um2. The common-mode feedback, the bias and the drivers of the banks are not in it, so only the layout's own figure counts.
 
 Noise
 -----
 
-The differential noise at BP at the Q = 20 code, integrated over all frequencies, is 675 to 1030 uV rms over the corners (830 uV at tt and 27 C). Drain noise is taken as 4 k T gamma gm with gamma from n/2 in weak inversion to 2n/3 in strong inversion. The integrators give 69 %, gm_q 16 %, the base 12 to 13 % and the Q bank about 1 %, so the loss and base cost about 1.4 dB against integrators alone.
+The differential noise at BP at the Q = 20 code, integrated over all frequencies, is 658 to 999 uV rms over the corners (795 uV at tt and 27 C). Drain noise is taken as 4 k T gamma gm with gamma from n/2 in weak inversion to 2n/3 in strong inversion. The integrators give 69 %, gm_q 16 %, the base 12 to 13 % and the Q bank about 1 %, so the loss and base cost about 1.5 dB against integrators alone.
 
 The thesis's worked example
 ---------------------------
@@ -119,4 +119,4 @@ The thesis's worked example
 What is not in the analysis
 ---------------------------
 
-The common-mode feedback, the bias distribution and the drivers of the banks are not sized, so their currents, capacitance and noise enter as the estimates above. The shift estimate rests on cells with ideal tails, and mismatch of the doublets and the base is not in it. The counted transient that checks it, and the 30 mismatch samples, come with the cells.
+The common-mode feedback and the bias distribution are now sized and simulated as cells, and the supply above takes their designed currents. The drivers of the banks are still not sized. The analysis keeps its estimate of 5 fF a net for the cmfb's sense gates, and the noise of the cmfb, the bias lines and the drivers is not in the noise figure. The shift estimate here rests on cells with ideal tails, and mismatch of the doublets and the base is not in it. The shift of the cells themselves, at the corners and on 30 mismatch samples, comes from ``make char-cells`` (Cells, section Characterisation).

@@ -41,7 +41,7 @@ Transconductors
 
 The four transconductors gm_w1, gm_w2, gm_q and gm_in are one template, ``ota.sp.j2``, rendered once per instance with the sizes of its part (``integrator`` for gm_w1 and gm_w2, ``loss`` for gm_q and ``input`` for gm_in). Each is a multi-tanh doublet: two nfet pairs whose devices differ in width by 4 to 1, crossed so that pair a has its big device on INP and pair b on INN, with the drains summed. A positive INP minus INN pulls current from OUTN and so pushes the output current into OUTP. Each pair has its own tail device on NB.
 
-Each output has a pfet load of several fingers. Most of them sit on the fixed line PB from the bias cell, and the fingers that ``[control]`` names sit on CMC, the node's common-mode feedback line. We split the load because a feedback line driving every load finger would carry the gate capacitance of all of them, and its pole would then come close to the loop's unity-gain frequency. gm_in has a single load finger on PB, so it has no controlled part.
+Each output has a pfet load of four fingers (4 um by 4 um in all for the integrators). Three sit on the fixed line PB from the bias cell. The fourth is moved onto CMC, the node's common-mode feedback line, and drawn as the device that ``[control]`` names (2 um by 2 um for the integrators), which carries a finger's current at a smaller gate voltage. We split the load because a feedback line driving every load finger would carry the gate capacitance of all of them, and its pole would then come close to the loop's unity-gain frequency. The shorter controlled device lifts CMC by about 0.2 V, which the cmfb's VCM halves need to stay saturated (with a 1 um by 4 um finger, CMC sat at 0.46 V at sf and 125 C and those halves had 40 mV of headroom). gm_in has a single load finger on PB, so it has no controlled part.
 
 ======  =========  ==================================================
 pin     direction  description
@@ -65,7 +65,7 @@ Base cell
 Common-mode feedback
 --------------------
 
-``cmfb.sp.j2`` holds one node at VCM. Two nfet pairs compare P and N with VCM, each with its own tail on NB. The halves on P and N drain to VDD and the halves on VCM drain into a pfet diode, whose gate is CMC. A common mode above VCM takes current from the VCM halves, so the diode's gate rises and the controlled load fingers deliver less, which pulls the node back down. A differential signal moves the two VCM halves in opposite directions and leaves CMC alone. The sense devices' gates are the only load that the cell puts on the node.
+``cmfb.sp.j2`` holds one node at VCM. Two nfet pairs compare P and N with VCM, each with its own tail on NB. The halves on VCM drain into a pfet diode, whose gate is CMC, and the halves on P and N into a second diode of the same size, so that both halves of each pair see the same drain voltage. With the P and N halves drained to VDD instead, they drew more current than the VCM halves at equal gate voltage and held the integrators' outputs 41 mV below VCM at tt and 27 C. A common mode above VCM takes current from the VCM halves, so the diode's gate rises and the controlled load fingers deliver less, which pulls the node back down. A differential signal moves the two VCM halves in opposite directions and leaves CMC alone. The sense devices' gates are the only load that the cell puts on the node.
 
 ======  =========  ==================================================
 pin     direction  description
@@ -81,7 +81,7 @@ CMC     output     gate of the controlled load fingers
 Bias
 ----
 
-``bias.sp.j2`` takes the reference current at IREF into an nfet diode and mirrors it to every line of the biquad. An nfet leg feeds a pfet master, from which pfet legs feed the nfet diodes of the tail lines. nfet legs from IREF sink the pfet diodes of the load lines. Each diode is one finger of the device it biases, at that finger's current, and each leg is as wide as the master times its current over IREF (``sulqa.cells.lines``). The Q bank's pfet line PB is slaved to NB through a replica tail. The trim current comes from its own leg and is steered by QTRIM through a pfet pair, into the trim's diode when QTRIM is high and into VSS when it is low, and the trim's pfet line is slaved to it the same way. VCM comes from two equal pfet diodes in series between VDD and VSS, each in a well at its own source, so that it sits at half the supply at every corner.
+``bias.sp.j2`` takes the reference current at IREF into an nfet diode and mirrors it to every line of the biquad. An nfet leg feeds a pfet master, from which pfet legs feed the nfet diodes of the tail lines. nfet legs from IREF sink the pfet diodes of the load lines. Each diode is one finger of the device it biases, at that finger's current. Every leg is a whole number of fingers of the IREF diode or the master, 55 nA a finger (``sulqa.cells.lines``), and a sizing file whose line currents are not whole numbers of fingers is refused. A first version scaled each leg's width to its current instead, and its narrow legs carried up to four times their share (the 0.44 um leg of the Q-bank line gave 220 nA for 55 nA), because a narrow device's threshold differs from a wide one's. The Q bank's pfet line PB is slaved to NB through a replica of one unit's tail and pair, the pair's gates at VCM, so that the replica tail sits at the same drain voltage as the units' tails. The trim current comes from its own leg and is steered by QTRIM through a pfet pair, into the trim's diode when QTRIM is high and into VSS when it is low, and the trim's pfet line is slaved to it the same way. VCM comes from two equal pfet diodes in series between VDD and VSS, each in a well at its own source, so that it sits at half the supply at every corner.
 
 ======  =========  ==================================================
 pin     direction  description
@@ -89,7 +89,7 @@ pin     direction  description
 IREF    input      reference current, sunk by the cell
 QTRIM   input      trim control, off at VSS, two units at VDD
 VCM     output     half the supply, for both cmfb cells
-NB_I    output     integrator tails, 1.35 uA a finger
+NB_I    output     integrator tails, 1.375 uA a finger
 PB_I    output     integrator fixed loads
 NB_L    output     gm_q tails
 PB_L    output     gm_q fixed loads
@@ -100,6 +100,138 @@ NB, PB  output     Q bank and base cell
 NBT     output     trim tail
 PBT     output     trim sources
 ======  =========  ==================================================
+
+Characterisation
+----------------
+
+``make char-cells`` runs the cells from their own subcircuits at the fifteen corners, with the real bias cell feeding every line. Ideal parts appear only in the testbenches: VDD, the 1.1 uA reference pushed into IREF from a 1.8 V supply of its own, the input at 0.9 V, the 20 fF loads and the test sources. It runs three commands, each writing its tables into ``sulqa/char/tables/`` once every run has succeeded. Each exits 1 when one of its limits is missed and 2 on an input or run error.
+
+=================================  ==========================================================
+command                            figures
+=================================  ==========================================================
+``python3 -m sulqa.char.supply``   VDD current and VCM of the bias cell alone
+``python3 -m sulqa.char.cells``    gm and output conductance, headroom, common mode, the
+                                   CMFB loops and the bias currents
+``python3 -m sulqa.char.shift``    describing functions, input capacitance and the counted
+                                   shift, at the corners and on 30 mismatch samples
+=================================  ==========================================================
+
+The figures below come from these commands run on 2026-12-20 on the committed sizes (the supply and cells runs with three workers, the shift run with six). The trim cell has no template yet, so it is missing from every bench, and no wiring capacitance is included.
+
+Transconductors
+~~~~~~~~~~~~~~~
+
+Each part is measured by AC on one instance: the integrator on gm_w1, the loss on gm_q and the input on gm_in. The outputs of gm_w1 and gm_q go to AC ground through 0 V ammeters and 1 F capacitors, so that their own cmfb still sets the DC point. gm_in has no controlled load, so its outputs are held by 0 V sources at a copy of VCM. gm is the differential short-circuit output current over the differential input, and the output conductance per side is found by driving the outputs apart with the inputs still.
+
+==========  ================  ================  ===============  ==================
+part        gm at 1 kHz       gm over analysis  phase, 10.7 MHz  output conductance
+==========  ================  ================  ===============  ==================
+integrator  65.9 to 91.8 uS   1.014 to 1.046    -0.56 to -0.90   610 to 836 nS
+loss        29.2 to 40.8 uS   1.014 to 1.046    -0.47 to -0.84   275 to 369 nS
+input       3.26 to 4.76 uS   1.025 to 1.098    +1.30 to +2.13   90 to 151 nS
+==========  ================  ================  ===============  ==================
+
+gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis takes gm from the pair tables with ideal tails times each tail mirror's ratio, and the cells come out 1.4 to 4.6 % above it for the doublets. The output conductance per side is the g_ds of the plan's loss formula, and the gate-drain zero shows as the phase at 10.7 MHz.
+
+Common-mode feedback
+~~~~~~~~~~~~~~~~~~~~
+
+The loops are run on the whole biquad at DC: every transconductor with gm_w2 and gm_q crossed onto BP, the base cell, all 31 Q units, 127 F units per node, the two cap_mim_m3_1 plates of each node, 20 fF per net and both cmfb cells. Units in one state are alike, so each state is one instance multiplied by its count. Four cases are run at every corner, with the Q bank off or at the hand analysis's Q = 20 code and the F bank at code 0 or 127. A Q bank with every unit on is not a case, because the filter then oscillates and its DC point latches. Each control line is broken between the cmfb's diode and the load gates, and a voltage run and a current run give Middlebrook's double-injection loop gain, so the break leaves the DC point as it is. The limits are our own: the common mode of each node within 50 mV of 0.9 V and a phase margin of at least 60 degrees.
+
+====  ===================  ===============  ====================  ================
+node  common mode - 0.9 V  loop gain, DC    unity-gain frequency  phase margin
+====  ===================  ===============  ====================  ================
+BP    +8 to +28 mV         29 to 36         2.2 to 6.6 MHz        71.8 to 84.8 deg
+LP    -11 to +8 mV         262 to 953       1.7 to 6.4 MHz        75.1 to 85.5 deg
+====  ===================  ===============  ====================  ================
+
+The least phase margin is 71.8 degrees (BP, ff_125, bank off, F code 0), and the greatest common-mode error is +28 mV (BP, fs_m40). The loop gain is read at 10 Hz. BP's is lower than LP's because the base cell and gm_q's own inputs load its common mode. As a hand check of the loop at tt and 27 C, each sense device (0.84/1 um at 0.69 uA, an inversion coefficient near 1.7) has a gm of about 12.8 uS by the EKV interpolation of gm/ID, and every volt of common mode moves the controlled current of each net by that much, because the controlled devices and the diode are alike. LP carries 329 fF per net to ground at F code 0 (802 fF per side less the MIM's 473 fF), which gives a unity-gain frequency of 6.2 MHz against the 5.8 MHz measured.
+
+Headroom
+~~~~~~~~
+
+Vds - Vdsat is read at the op point of the same runs for every device that is not a dummy, pfets by magnitude, and the least over the four cases is kept. The limit is the 50 mV of the hand analysis's budgets. It applies to pairs, tails, loads and mirror legs, and diodes are saturated by construction. The Q unit's bit switches, the trim's steering pair and the trim replica (off while QTRIM is at VSS) are not held to it.
+
+=======  ===========  =================
+cell     least        device and corner
+=======  ===========  =================
+cmfb     74.4 mV      tail, fs_m40 (LP)
+gm_in    110.2 mV     tail, fs_m40
+bias     149.7 mV     Q-bank replica tail, fs_m40
+gm_w2    152.8 mV     tail, fs_m40
+gm_w1    169.1 mV     tail, fs_m40
+qunit    174.3 mV     tail, fs_m40
+qbase    174.4 mV     tail, fs_m40
+gm_q     176.0 mV     tail, fs_m40
+=======  ===========  =================
+
+Bias currents
+~~~~~~~~~~~~~
+
+Every line carries 0.94 to 1.05 of the current that the sizing file asks of it, read in the case with the Q bank at the Q = 20 code and the F bank at code 127. The mirror legs run 0.936 (PB at ss_m40) to 1.045 (NB at ff_125) of their design current, and the tails 0.941 to 1.042, least at ss_m40, because a tail's drain sits near 0.25 V and its diode's at its Vgs. The Q-bank line PB follows the units' tails within 0.6 % at every corner through the replica. The bias cell alone draws 7.78 to 8.12 uA from VDD (designed 7.81 uA) and holds VCM at 900.00 mV at every corner. The divider that makes VCM runs on 0.3 to 58 nA, least at -40 C.
+
+Counted-frequency shift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pair-level estimate of "Oscillation frequency and integrator compression" used device pairs with ideal tails. ``python3 -m sulqa.char.shift`` makes the same estimate from the cells: gm_w1, gm_w2 and gm_q each with the bias cell and its own cmfb, one enabled Q unit and the base cell. The base cell and the units on are separate curves, and the two integrators each have their own, so on a mismatch sample they differ. With an excess e and a loss L, both relative to gm_w, and a base cell of b, the Q cells settle at the amplitude A where
+
+    e - b d_base(A) - (L + e - b) d_unit(A) + s d_loss(A) = 0
+
+with d(A) = 1 - N(A)/N(0) of each cell and s = gm_q/gm_w. The loop then counts low by the mean drop of gm_w1 and gm_w2 at A, plus the rise of each node's effective gate capacitance (gm_w1 and gm_q on BP, gm_w2 on LP). Loss, share, base, unit and the node capacitances at the landing code come from the hand analysis at each corner.
+
+The deck (``templates/char_transfer.sp.j2``) drives each transconductor's inputs at 0.9 V plus and minus Vid/2 and ties its outputs through 0 V ammeters to one node. It first solves the op point with that node free, then holds it at the common mode that the cell's own cmfb found, because Newton fails at the sweep points while the node floats on the feedback loop. The Q cells are driven across their outputs about gm_q's common mode. A DC sweep of Vid from -0.3 to 0.3 V in 0.5 mV steps gives every transfer, and AC runs at 10.7 MHz at Vid from -80 to 80 mV give the input capacitance per side. Each integrator is taken about its own balance point. gm_q, the unit and the base are taken about gm_w1's, because the loop holds BP there at DC. A run in which ngspice had to fall back to source stepping or a transient op at any point is refused, because such a point can sit off the curve (it moved one mismatch sample's curve by 3 % at one point before the deck allowed more Newton steps a point).
+
+==========  ================  =================
+corner      shift, 0.1 to 1   spread about the
+            unit of excess    count offset
+==========  ================  =================
+tt_m40      +0.004 to +0.055  0.029
+tt_27       +0.002 to +0.037  0.025
+tt_125      -0.002 to +0.007  0.029
+ss_m40      +0.004 to +0.056  0.029
+ss_125      -0.002 to +0.010  0.028
+ff_m40      +0.004 to +0.054  0.028
+ff_125      -0.003 to +0.005  0.029
+==========  ================  =================
+
+All figures are percent below the small-signal f0. Over the fifteen corners the shift runs from -0.003 to +0.056 %, of which the rising gate capacitance gives up to 0.016 %, and the Q cells settle at 6.3 to 9.2 mV for a tenth of a unit and at 20.1 to 29.4 mV for a full unit. The count-target offset is +0.026 %, and the greatest spread about it is 0.029 % (ss_m40 and ff_125), against 0.028 % from the pair-level estimate. With the cells' spread in place of the pair-level one, the landing sum of the hand analysis is at most 0.363 % (ff_125) including the 0.08 % kept for mismatch, against 0.42 %, so every corner passes.
+
+The same deck ran on the kit's mismatch section (``tt_mm``) at 27 C on 30 fixed seeds, with the nominal loss, base, unit and node capacitances.
+
+=========  ========  ========  ========  =====================
+excess     mean      sigma     3 sigma   range
+=========  ========  ========  ========  =====================
+0.1 unit   +0.005 %  0.005 %   0.016 %   -0.009 to +0.014 %
+0.25 unit  +0.013 %  0.013 %   0.039 %   -0.020 to +0.037 %
+0.5 unit   +0.030 %  0.025 %   0.076 %   -0.030 to +0.078 %
+0.75 unit  +0.050 %  0.038 %   0.114 %   -0.027 to +0.127 %
+1 unit     +0.075 %  0.051 %   0.152 %   -0.020 to +0.196 %
+=========  ========  ========  ========  =====================
+
+At one unit of excess, three sigma is 0.152 %, which misses the 0.08 % that the plan's landing budget keeps for mismatch, and ``sulqa.char.shift`` exits 1 for it. This is listed as a miss in ``signoff/pending``. The mean also moves up from the nominal +0.037 % to +0.075 %, which the count-target offset does not take out. Most of it is the integrators' own drop, because mismatch between a doublet's two pairs undoes the cancellation of the third-order term (gm_w1's balance point has a sigma of 1.94 mV). At tt and 27 C the other landing terms come to 0.237 %, so the landing error with three sigma of mismatch would be 0.389 % against the 0.5 % of the landing_f0 row. We have not sized the doublets up to close the gap. Three times their area at the same current would take their transition frequency (11.4 times f0 for gm_q's big device at tt and -40 C) well under the rule of ten, and three times the current would take the supply past 60 uA.
+
+Three simplifications are left in the estimate. One Q unit stands for every unit on, so on a sample the units share one draw, which overstates their part of the spread. gm_w2 is taken about its own balance point, although in the loop it also carries the DC current of the cells on BP. gm_in is not in the deck.
+
+Counted transient
+~~~~~~~~~~~~~~~~~
+
+``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 15.6 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point, and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
+
+==================================  ===============
+figure                              value
+==================================  ===============
+first oscillating code n, excess    12, 0.90 unit
+small-signal f0 at n                15.572923 MHz
+predicted amplitude                 22.00 mV
+settled amplitude in the window     22.22 mV
+counted frequency                   15.560315 MHz
+measured shift                      +0.0810 %
+integration error of the 1 ns step  +0.0797 %
+estimate                            +0.0352 %
+difference                          -0.0339 %
+==================================  ===============
+
+The difference misses 0.03 % by 0.004 %, so the command exits 1, and the miss is listed in ``signoff/pending``. Every step in the count window was exactly 1 ns, and the ideal loop's error agrees with the fixed-step formula 1 - (2/(w h)) atan(w h/2) to four digits, so the integration error is not in question. Less that error, the loop counts only 0.001 % below its small-signal f0, while the estimate puts it 0.035 % below, 0.020 % of it from the integrators' gm and 0.016 % from their gate capacitance. An earlier run of the same command, on the cells before the cmfb got its second diode and its shorter controlled devices, gave a difference of -0.028 % (code 12, 0.64 unit of excess), which is inside the tolerance but on the same side. The estimate leaves out the change with amplitude of the Q cells' own capacitance and of the transconductors' output conductance, and its curves are taken with the outputs held, so either can account for the gap. We have not tested which does.
 
 Drawing
 -------

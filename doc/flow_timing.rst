@@ -119,3 +119,21 @@ tables, and one corner of each generator is run again and compared with them.
 The whole of ``bash .ci/run`` on a fresh clone of the same commit, with an
 empty HOME and ``taskset -c 0,1``, took 2 min 53 s, of which the 544 unit
 tests took 127 s. It ended in SIGNOFF OPEN.
+
+Cell characterisation
+---------------------
+
+The commands of ``make char-cells`` were timed on 2026-12-20 on the committed sizes, on the eight-core machine while other jobs ran on it.
+
+=================================  ========  ======================================
+command                            workers   wall clock
+=================================  ========  ======================================
+``python3 -m sulqa.char.supply``   3         36 s (15 corners)
+``python3 -m sulqa.char.cells``    3         7 min 41 s (15 corners, 4 cases each)
+``python3 -m sulqa.char.shift``    6         5 min 43 s for the 15 corners and
+                                             16 min 8 s for the 30 mismatch samples
+=================================  ========  ======================================
+
+The loop runs of ``sulqa.char.cells`` give the Q bank and each F bank as one instance per state multiplied by its count. With every unit as an instance of its own, a loop run took several minutes, and a full run on two workers had not finished after 48 minutes.
+
+The counted transient of ``python3 -m sulqa.char.transient`` (``make char-transient``) has 272 nfet_01v8 and 190 pfet_01v8 instances, dummies included (555 and 389 devices once m is counted), and 6 ideal capacitors. Its 500 cycles at 15.6 MHz (32.1 us, 32115 time points at a 1 ns step, none rejected) took 242.9 s of ngspice transient analysis, 7.56 s per simulated microsecond, while a unit test run shared the machine. An earlier run of the same deck on a quieter machine took 6.45 s per microsecond. The whole command, with its AC fits and the ideal loop, took 5 min 30 s on two workers, so it runs outside CI. For the fosc bench this means that a relaxation of 20 us and a count window of 13 us cost about four minutes on the schematic, before extraction adds its parasitics.

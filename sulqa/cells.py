@@ -79,6 +79,8 @@ def bias_context(sizes):
         "trim_leg": leg(sizes, "p", bias["trim"], "trim"),
         "unit_tail": sizes["qunit"]["tail"],
         "unit_sources": finger(sizes["qunit"]["source"], 2),
+        "unit_pair": finger(sizes["qunit"]["pair"], 2),
+        "trim_pair": finger(trim["pair"], 2 * trim["pair"]["fingers"]),
         "trim_tail": trim["tail"],
         "trim_sources": finger(trim["source"], 2 * trim["source"]["fingers"]),
     }
@@ -92,7 +94,7 @@ def render(cell, sizes, name=None):
             raise CellError(f"no transconductor {name!r}; they are {', '.join(OTAS)}")
         part = OTAS[name]
         return environment.get_template("ota.sp.j2").render(
-            name=name, part=sizes[part], control=sizes["control"][part])
+            name=name, part=sizes[part], control=sizes["control"].get(part))
     if cell == "qbase":
         return environment.get_template("qbase.sp.j2").render(q=sizes["qbase"])
     if cell == "cmfb":

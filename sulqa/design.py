@@ -29,18 +29,23 @@ TABLES = {**CELLS, **PARTS}
 # support circuits, simulated from their templates but left out of the gm/ID tables
 SUPPORT = {
     "cmfb": ("sense", "tail", "diode"),
+    "control": ("integrator", "loss"),
     "reference": ("n", "p", "divider", "steer"),
 }
 
-# load fingers of each doublet's outputs that the node's common-mode feedback drives
-CONTROLLED = ("integrator", "loss", "input")
+# Each output of these doublets has some of its load fingers on the node's
+# common-mode feedback line instead of the fixed line: [control] gives, per
+# part, how many (fingers) and the device that carries them (w and l), which is
+# shorter than a load finger so that the line sits higher.
+CONTROLLED = ("integrator", "loss")
 
 # currents in uA: IREF, the tail of each pair, and each node's common-mode feedback
 CURRENTS = ("iref", "integrator", "loss", "input", "qunit", "qbase", "trim", "cmfb")
 
 # kit model of every device; the MIM plates are cap_mim_m3_1
 PFETS = {"qunit.source", "qunit.source_switch", "integrator.load", "loss.load", "input.load",
-         "qbase.source", "trim.source", "cmfb.diode", "reference.p", "reference.divider", "reference.steer"}
+         "qbase.source", "trim.source", "cmfb.diode", "reference.p", "reference.divider", "reference.steer",
+         "control.integrator", "control.loss"}
 DEVICE_KEYS = ("w", "l", "fingers")
 
 # devices that only switch, and the F-bank MOScap, which the gm/ID tables leave out
@@ -113,7 +118,7 @@ def load(path=DEFAULT):
         raise SizingError(f"sizing file {name} is not TOML: {error}") from None
 
     for cell in sizes:
-        if cell not in TABLES and cell not in SUPPORT and cell not in ("bias", "control"):
+        if cell not in TABLES and cell not in SUPPORT and cell != "bias":
             raise SizingError(f"{name}: [{cell}] is not a cell or part of the biquad")
     for cell, devices in {**TABLES, **SUPPORT}.items():
         if cell not in sizes:
@@ -134,16 +139,11 @@ def load(path=DEFAULT):
 
 
 def check_control(name, sizes):
-    table = sizes.get("control")
-    if not isinstance(table, dict):
-        raise SizingError(f"{name} has no [control] table")
-    if set(table) != set(CONTROLLED):
-        raise SizingError(f"{name}: [control] must list exactly {', '.join(CONTROLLED)}")
-    for part, fingers in table.items():
-        total = sizes[part]["load"]["fingers"]
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or not 0 <= fingers < total:
-            raise SizingError(f"{name}: control.{part} = {fingers!r} must be a whole number of load fingers "
-                              f"from 0 to {total - 1}, so that some stay on the fixed line")
+    for part in CONTROLLED:
+        moved, total = sizes["control"][part]["fingers"], sizes[part]["load"]["fingers"]
+        if moved >= total:
+            raise SizingError(f"{name}: control.{part} moves {moved} of the {total} load fingers of {part}; "
+                              "some must stay on the fixed line")
 
 
 def check_currents(name, sizes):

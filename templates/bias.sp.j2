@@ -19,8 +19,10 @@
 {% endif %}
 {% endfor %}
 
-* Q-bank sources, slaved to NB through a replica tail
-{{ dev.fet("Mrep", n, "PB", "NB", "VSS", "VSS", unit_tail) }}
+* Q-bank sources, slaved to NB through a replica of one unit's pair and tail,
+* whose pair sits at VCM so that the replica tail sees the unit's own drain
+{{ dev.fet("Mrep", n, "TR", "NB", "VSS", "VSS", unit_tail) }}
+{{ dev.fet("Mrep_pair", n, "PB", "VCM", "TR", "VSS", unit_pair) }}
 {{ dev.fet("Md_PB", p, "PB", "PB", "VDD", "VDD", unit_sources) }}
 
 * trim current, steered by QTRIM between the trim diode and VSS
@@ -28,7 +30,8 @@
 {{ dev.fet("Mon", p, "NBT", "VCM", "ST", "VDD", r.steer) }}
 {{ dev.fet("Moff", p, "VSS", "QTRIM", "ST", "VDD", r.steer) }}
 {{ dev.fet("Md_NBT", n, "NBT", "NBT", "VSS", "VSS", trim_tail) }}
-{{ dev.fet("Mrep_trim", n, "PBT", "NBT", "VSS", "VSS", trim_tail) }}
+{{ dev.fet("Mrep_trim", n, "TRT", "NBT", "VSS", "VSS", trim_tail) }}
+{{ dev.fet("Mrep_trim_pair", n, "PBT", "VCM", "TRT", "VSS", trim_pair) }}
 {{ dev.fet("Md_PBT", p, "PBT", "PBT", "VDD", "VDD", trim_sources) }}
 
 * VCM at half the supply, each pfet in a well at its own source

@@ -2,8 +2,9 @@
 {% import "devices.j2" as dev -%}
 {% set n = "sky130_fd_pr__nfet_01v8" -%}
 {% set p = "sky130_fd_pr__pfet_01v8" -%}
+{% set moved = control.fingers if control else 0 -%}
 {% set finger = (part.load.w / part.load.fingers) | round(6) -%}
-{% set fixed = {"w": (finger * (part.load.fingers - control)) | round(6), "l": part.load.l, "fingers": part.load.fingers - control} -%}
+{% set fixed = {"w": (finger * (part.load.fingers - moved)) | round(6), "l": part.load.l, "fingers": part.load.fingers - moved} -%}
 .subckt {{ name }} VDD VSS INP INN OUTP OUTN NB PB CMC
 * pair a, big device on INP
 {{ dev.fet("Mba", n, "OUTN", "INP", "TA", "VSS", part.big) }}
@@ -20,9 +21,7 @@
 {{ dev.fet("Mlp", p, "OUTP", "PB", "VDD", "VDD", fixed) }}
 {{ dev.fet("Mln", p, "OUTN", "PB", "VDD", "VDD", fixed) }}
 {% if control %}
-XMcp OUTP CMC VDD VDD {{ p }} W={{ finger }} L={{ part.load.l }}{% if control > 1 %} m={{ control }} mult={{ control }}{% endif %}
-
-XMcn OUTN CMC VDD VDD {{ p }} W={{ finger }} L={{ part.load.l }}{% if control > 1 %} m={{ control }} mult={{ control }}{% endif %}
-
+{{ dev.fet("Mcp", p, "OUTP", "CMC", "VDD", "VDD", control) }}
+{{ dev.fet("Mcn", p, "OUTN", "CMC", "VDD", "VDD", control) }}
 {% endif %}
 .ends

@@ -54,7 +54,7 @@ def test_control_fingers_drive_cmc():
     text = cells.render("ota", SIZES, "gm_w1")
     loads = {device[0]: device for device in devices(text) if device[0] in ("XMlp", "XMcp")}
     assert loads["XMlp"][2] == "PB" and loads["XMlp"][-2:] == ["m=3", "mult=3"]
-    assert loads["XMcp"][2] == "CMC" and loads["XMcp"][6:] == ["W=1.0", "L=4.0"]
+    assert loads["XMcp"][2] == "CMC" and loads["XMcp"][6:] == ["W=2.0", "L=2.0"]
 
 
 def test_input_transconductor_has_no_controlled_load():
@@ -86,8 +86,8 @@ def test_line_of_many_fingers_is_accepted():
 
 
 def test_designed_bias_supply():
-    # master 1.1, lines 1.375 + 1.375 + 1.21 + 0.605 + 0.275 + 0.275 + 0.77 + 0.055, replica and trim
-    assert cells.bias_supply(SIZES) == pytest.approx(1.1 + 5.94 + 0.055 + 0.11)
+    # master 1.1, lines 1.375 + 1.375 + 1.21 + 0.605 + 0.275 + 0.275 + 1.375 + 0.055, replica and trim
+    assert cells.bias_supply(SIZES) == pytest.approx(1.1 + 6.545 + 0.055 + 0.11)
 
 
 @pytest.mark.parametrize("cell, name", [("ota", "gm_x"), ("ota", None), ("mirror", None)])

@@ -107,23 +107,35 @@ def test_sizing_file_that_is_not_utf8(tmp_path, capsys):
     assert str(path) in netlist_error
 
 
-@pytest.mark.parametrize("value", [-1, 4, 1.0, True, "1"])
-def test_control_outside_the_load_fingers_is_refused(tmp_path, value):
-    text = design.DEFAULT.read_text().replace("integrator = 1\n", f"integrator = {value!r}\n".replace("'", '"'))
+CONTROL = "integrator = { w = 2.0, l = 2.0, fingers = 1 }\n"
+
+
+@pytest.mark.parametrize("entry", ["{ w = 2.0, l = 2.0, fingers = 4 }", "{ w = 5.0, l = 2.0, fingers = 5 }"])
+def test_control_of_every_load_finger_is_refused(tmp_path, entry):
+    text = design.DEFAULT.read_text()
+    assert CONTROL in text
     path = tmp_path / "sizes.toml"
-    path.write_text(text.replace("True", "true"))
-    with pytest.raises(design.SizingError, match="control.integrator"):
+    path.write_text(text.replace(CONTROL, f"integrator = {entry}\n"))
+    with pytest.raises(design.SizingError, match="control.integrator moves"):
         design.load(path)
 
 
-def test_control_of_the_last_fixed_finger_is_accepted(tmp_path):
+def test_control_of_all_but_one_load_finger_is_accepted(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(design.DEFAULT.read_text().replace("integrator = 1\n", "integrator = 3\n"))
-    assert design.load(path)["control"]["integrator"] == 3
+    path.write_text(design.DEFAULT.read_text().replace(CONTROL, "integrator = { w = 3.0, l = 2.0, fingers = 3 }\n"))
+    assert design.load(path)["control"]["integrator"]["fingers"] == 3
+
+
+@pytest.mark.parametrize("entry", ["1", "{ w = 2.0, l = 2.0 }", "{ w = 0.3, l = 2.0, fingers = 1 }"])
+def test_garbled_control_device_is_refused(tmp_path, entry):
+    path = tmp_path / "sizes.toml"
+    path.write_text(design.DEFAULT.read_text().replace(CONTROL, f"integrator = {entry}\n"))
+    with pytest.raises(design.SizingError, match="control"):
+        design.load(path)
 
 
 def test_missing_control_part_is_refused(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(design.DEFAULT.read_text().replace("input = 0\n", ""))
-    with pytest.raises(design.SizingError, match=r"\[control\] must list"):
+    path.write_text(design.DEFAULT.read_text().replace("loss = { w = 1.0, l = 2.0, fingers = 1 }\n", ""))
+    with pytest.raises(design.SizingError, match=r"\[control\] has no loss"):
         design.load(path)

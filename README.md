@@ -20,7 +20,9 @@ The lock check of `signoff run` (also `signoff lock` alone) compares the clone's
 
 The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. It exits 1 if a budget fails and 2 if an input is missing or garbled. It reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (7.5 minutes on two cores with the default two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
 
-One study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
+`make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
+
+Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
 
 ## Required tools
 
@@ -39,10 +41,11 @@ Only a run of `signoff run signoff/biquad.toml` whose last line is `SIGNOFF PASS
 | path | contents |
 | --- | --- |
 | `design/biquad.toml` | the sizes of every cell |
-| `templates/` | schematic netlists, one cell a file |
+| `templates/` | schematic netlists, one cell a file, and the testbench decks |
 | `sulqa/layout/` | the Magic Tcl writer, the primitives `device`, `xcpair` and `guard_ring`, and the cells |
 | `sulqa/checks/` | our own layout checks (guard-ring continuity) |
 | `sulqa/analysis/` | the hand analysis, its table generators and the generated tables |
+| `sulqa/cells.py`, `sulqa/char/` | the cells' subcircuits from their templates, and their characterisation with its generated tables |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the cells, and measurements of the flow |
