@@ -120,6 +120,12 @@ The whole of ``bash .ci/run`` on a fresh clone of the same commit, with an
 empty HOME and ``taskset -c 0,1``, took 2 min 53 s, of which the 544 unit
 tests took 127 s. It ended in SIGNOFF OPEN.
 
+With the cells and their tests in, the whole of ``bash .ci/run`` on a fresh
+clone of commit 0b62587, run the same way on 2026-12-20, took 4 min 6 s, of
+which the 788 unit tests took 196 s. It ended in SIGNOFF OPEN. The
+characterisation of the cells is not run in CI. The tests read its committed
+tables and refuse them if they were made from other sizes.
+
 Cell characterisation
 ---------------------
 

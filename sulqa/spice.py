@@ -98,9 +98,9 @@ def sweep(template, names, runs, read, context=None, workers=1, limits=corner_li
     added to the corner's process, temp and vdd. With seeds, every corner runs
     once a seed on the kit's mismatch section (process_mm), with SEED_STEP times
     the seed passed to the template for its .option seed, in
-    runs/<corner>_mm<seed>/, and the results are keyed by (corner, seed). A failure of ngspice, of the template
-    or of the reader (its own error types in errors) comes back as a SpiceError
-    that names the corner and the deck.
+    runs/<corner>_mm<seed>/, and the results are keyed by (corner, seed). A
+    failure of ngspice, of the template or of the reader (its own error types
+    in errors) comes back as a SpiceError that names the corner and the deck.
     """
     every = corner_list.load(limits)
     chosen = corner_list.pick(every, names)
@@ -121,7 +121,8 @@ def sweep(template, names, runs, read, context=None, workers=1, limits=corner_li
         label = name if seed is None else f"{name}_mm{seed}"
         folder = Path(runs) / label
         try:
-            shutil.rmtree(folder, ignore_errors=True)
+            if folder.exists():
+                shutil.rmtree(folder)
             values = {"corner": name, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
             if seed is not None:
                 values.update(process=f"{corner['process']}_mm", seed=SEED_STEP * seed)

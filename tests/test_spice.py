@@ -118,6 +118,17 @@ def test_failed_run_empties_the_folder_first(tmp_path):
     assert (tmp_path / "tt_27" / "spice_echo.log").is_file()
 
 
+def test_folder_that_cannot_be_emptied_fails(tmp_path, monkeypatch):
+    (tmp_path / "tt_27").mkdir()
+
+    def refuses(path, *arguments, **options):
+        raise PermissionError(13, "Permission denied", str(path))
+
+    monkeypatch.setattr(spice.shutil, "rmtree", refuses)
+    with pytest.raises(SpiceError, match="tt_27: .*Permission denied"):
+        echo(tmp_path, ["echo gain = 1"])
+
+
 # figures
 
 def test_missing_figure_fails(tmp_path):
