@@ -164,33 +164,15 @@ def context(cells, loads, probes=()):
 
 def read_transfer(path, cells):
     """Vid and the drain currents into P and N of every cell, from one wrdata file."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CompressionError(f"cannot read {path}: {error.strerror}") from None
-
     expected = ["v-sweep"]
     for cell in cells:
-        expected += [f"i(vd{cell['name']}p)".lower(), f"i(vd{cell['name']}n)".lower()]
-    if not lines or lines[0].lower().split() != expected:
-        raise CompressionError(f"{path}: header is not {' '.join(expected)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise CompressionError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != len(expected):
-            raise CompressionError(f"{path}:{number}: {len(values)} columns, expected {len(expected)}")
-        rows.append(values)
-    if len(rows) != sweep_points():
-        raise CompressionError(f"{path}: {len(rows)} rows, expected {sweep_points()}")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise CompressionError(f"{path}: a value is not finite")
+        expected += [f"i(vd{cell['name']}p)", f"i(vd{cell['name']}n)"]
+    try:
+        data = spice.wrdata(path, expected)
+    except spice.SpiceError as error:
+        raise CompressionError(str(error)) from None
+    if len(data) != sweep_points():
+        raise CompressionError(f"{path}: {len(data)} rows, expected {sweep_points()}")
     vid = data[:, 0]
     if np.max(np.abs(vid - np.linspace(START, STOP, sweep_points()))) > STEP * 1e-3:
         raise CompressionError(f"{path}: the sweep column is not {START} to {STOP} V in {STEP} V steps")

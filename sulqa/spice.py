@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from sulqa import corners as corner_list
 from sulqa import netlist, pdk
@@ -78,6 +79,37 @@ def figures(text, names, where="ngspice output"):
             raise SpiceError(f"{name} is not a number in {where}: {words[0]!r}")
         found[name] = float(words[0])
     return found
+
+
+def wrdata(path, header, least=1):
+    """The rows of a wrdata file written with wr_vecnames and wr_singlescale, as an array.
+
+    The first line must name exactly the columns of header (case aside), and
+    every row must hold that many finite numbers; fewer than least rows fail.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+    header = [name.lower() for name in header]
+    if not lines or lines[0].lower().split() != header:
+        raise SpiceError(f"{path}: header is not {' '.join(header)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != len(header):
+            raise SpiceError(f"{path}:{number}: {len(values)} columns, expected {len(header)}")
+        rows.append(values)
+    if len(rows) < least:
+        raise SpiceError(f"{path}: {len(rows)} rows, expected at least {least}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return data
 
 
 def each(job, items, workers=1):

@@ -233,3 +233,36 @@ def test_same_seed_repeats_and_another_differs(tmp_path):
     assert f".option seed={2 * spice.SEED_STEP}\n" in deck
     assert again[("tt_27", 1)]["id"] == first[("tt_27", 1)]["id"]
     assert first[("tt_27", 2)]["id"] != first[("tt_27", 1)]["id"]
+
+
+# wrdata files
+
+def write_columns(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+GOOD = [" frequency v(a) v(a)", "1.0e3 1.0 0.5", "2.0e3 0.9 0.4", "3.0e3 0.8 0.3"]
+
+
+def test_wrdata_reads_every_row(tmp_path):
+    data = spice.wrdata(write_columns(tmp_path / "a.dat", GOOD), ["frequency", "V(a)", "v(a)"], least=3)
+    assert data.shape == (3, 3) and data[2, 1] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("lines, says", [
+    ([], "header"),
+    ([" frequency v(b) v(b)"] + GOOD[1:], "header"),
+    (GOOD[:2] + ["2.0e3 0.9x 0.4"] + GOOD[3:], "not a number"),
+    (GOOD[:2] + ["2.0e3 0.9"] + GOOD[3:], "2 columns"),
+    (GOOD[:2] + ["2.0e3 nan 0.4"] + GOOD[3:], "not finite"),
+    (GOOD[:3], "2 rows, expected at least 3"),
+])
+def test_wrdata_refuses_a_garbled_file(tmp_path, lines, says):
+    with pytest.raises(SpiceError, match=says):
+        spice.wrdata(write_columns(tmp_path / "a.dat", lines), ["frequency", "v(a)", "v(a)"], least=3)
+
+
+def test_wrdata_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="cannot read"):
+        spice.wrdata(tmp_path / "absent.dat", ["frequency"])

@@ -392,22 +392,11 @@ def loop_deck(sizes, corner, capacitor, resistor, sweep, response_file):
 
 def read_response(path):
     """Frequency and the complex BP response of each state, from wrdata columns."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StackError(f"cannot read {path}: {error.strerror}") from None
     expected = ["frequency"] + [f"bp_{state}" for state in STATES for _ in range(2)]
-    if not lines or lines[0].split() != expected:
-        raise StackError(f"{path}: header is not {' '.join(expected)}")
     try:
-        values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise StackError(f"{path}: a field is not a number") from None
-    if values.ndim != 2 or values.shape[1] != len(expected) or len(values) < 8:
-        raise StackError(f"{path}: expected {len(expected)} columns and at least 8 rows")
-    if not np.all(np.isfinite(values)):
-        raise StackError(f"{path}: a value is not finite")
+        values = spice.wrdata(path, expected, least=8)
+    except spice.SpiceError as error:
+        raise StackError(str(error)) from None
     frequency = values[:, 0]
     responses = {state: values[:, 1 + 2 * i] + 1j * values[:, 2 + 2 * i] for i, state in enumerate(STATES)}
     return frequency, responses

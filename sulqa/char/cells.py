@@ -216,22 +216,11 @@ def margins(frequency, gain):
 
 def read_columns(path, names):
     """Frequency and one complex column per name, from a wrdata file with vector names."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise CharError(f"cannot read {path}: {error.strerror}") from None
     expected = ["frequency"] + [name for name in names for _ in range(2)]
-    if not lines or [word.lower() for word in lines[0].split()] != [name.lower() for name in expected]:
-        raise CharError(f"{path}: header is not {' '.join(expected)}")
     try:
-        values = np.array([[float(field) for field in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise CharError(f"{path}: a field is not a number") from None
-    if values.ndim != 2 or values.shape[1] != len(expected) or len(values) < 8:
-        raise CharError(f"{path}: expected {len(expected)} columns and at least 8 rows")
-    if not np.all(np.isfinite(values)):
-        raise CharError(f"{path}: a value is not finite")
+        values = spice.wrdata(path, expected, least=8)
+    except spice.SpiceError as error:
+        raise CharError(str(error)) from None
     return values[:, 0], [values[:, 1 + 2 * i] + 1j * values[:, 2 + 2 * i] for i in range(len(names))]
 
 

@@ -65,27 +65,10 @@ class TransientError(RuntimeError):
 
 def read_waveform(path, columns):
     """Columns of a wrdata file with vector names, time rising."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise TransientError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or lines[0].split() != list(columns):
-        raise TransientError(f"{path}: header is not {' '.join(columns)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise TransientError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if len(values) != len(columns):
-            raise TransientError(f"{path}:{number}: {len(values)} columns, expected {len(columns)}")
-        rows.append(values)
-    if len(rows) < 4:
-        raise TransientError(f"{path}: {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise TransientError(f"{path}: a value is not finite")
+        data = spice.wrdata(path, columns, least=4)
+    except spice.SpiceError as error:
+        raise TransientError(str(error)) from None
     if np.any(np.diff(data[:, 0]) <= 0):
         raise TransientError(f"{path}: the first column does not rise")
     return {name: data[:, index] for index, name in enumerate(columns)}
