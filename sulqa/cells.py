@@ -87,7 +87,7 @@ def bias_context(sizes):
 
 
 def render(cell, sizes, name=None):
-    """One subcircuit: ota (name one of OTAS), qbase, cmfb, bias, or a drawn cell."""
+    """One subcircuit: ota (name one of OTAS), qbase, cmfb, bias, or a unit of the Q or F array."""
     environment = netlist.environment()
     if cell == "ota":
         if name not in OTAS:
@@ -102,7 +102,8 @@ def render(cell, sizes, name=None):
     if cell == "bias":
         return environment.get_template("bias.sp.j2").render(**bias_context(sizes))
     if cell in netlist.CELLS:
-        return netlist.render(cell, sizes)
+        # every simulated unit stands in an array, so none carries dummies of its own
+        return netlist.render(cell, sizes, dummies=False)
     raise CellError(f"no cell {cell!r}")
 
 

@@ -21,11 +21,12 @@ def environment():
     )
 
 
-def render(cell, sizes):
+def render(cell, sizes, dummies=True):
+    """A drawn cell's netlist; dummies=False gives the unit as it stands in an array."""
     if cell not in CELLS:
         raise KeyError(f"no template for cell {cell}")
     template = environment().get_template(f"{cell}.sp.j2")
-    return template.render({CELLS[cell]: sizes[cell]})
+    return template.render({CELLS[cell]: sizes[cell], "dummies": dummies})
 
 
 def paths(out):

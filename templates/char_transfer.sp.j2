@@ -4,6 +4,11 @@
 * More Newton steps a sweep point before ngspice falls back to stepping or a
 * transient op, whose point need not sit on the curve.
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
+* The Q unit has no dummies of its own in the array, and without their junctions
+* its tail and source nodes leave Newton stuck near zero drive at fs and -40 C. A
+* 1e13 ohm shunt on every node (0.1 pA at 1 V) holds them and moves the unit's
+* current by under 1e-4 of its own.
+.option rshunt=1e13
 {% if seed is defined %}
 .option seed={{ seed }}
 {% endif %}

@@ -4,6 +4,8 @@
 .subckt funit P N CT VSS
 XCp CT P CT VSS {{ n }} W={{ c.w }} L={{ c.l }}
 XCn CT N CT VSS {{ n }} W={{ c.w }} L={{ c.l }}
+{% if dummies %}
 XCd1 CT CT CT VSS {{ n }} W={{ c.w / c.fingers }} L={{ c.l }}
 XCd2 CT CT CT VSS {{ n }} W={{ c.w / c.fingers }} L={{ c.l }}
+{% endif %}
 .ends

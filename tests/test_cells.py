@@ -42,7 +42,7 @@ def test_fingers_are_written_as_m_devices_of_one_finger():
     big = next(device for device in devices(text) if device[0] == "XMba")
     assert big[6:] == ["W=4.0", "L=0.5", "m=8", "mult=8"]
     base = next(device for device in devices(cells.render("qbase", SIZES)) if device[0] == "XMxa")
-    assert base[6:] == ["W=0.42", "L=0.25", "m=46", "mult=46"]
+    assert base[6:] == ["W=0.42", "L=0.25", "m=47", "mult=47"]
 
 
 def test_one_finger_devices_carry_no_m():
@@ -127,3 +127,25 @@ print tail cm ref
     assert found["tail"] == pytest.approx(5.4e-6, rel=0.1)
     assert found["ref"] == pytest.approx(0.9, abs=1e-3)
     assert found["cm"] == pytest.approx(0.9, abs=0.05)
+
+
+def dummies(text):
+    """Devices whose drain, gate and source are one net."""
+    return [device[0] for device in devices(text) if device[1] == device[2] == device[3]]
+
+
+@pytest.mark.parametrize("cell", ["qunit", "qbase", "funit"])
+def test_units_in_an_array_carry_no_dummies(cell):
+    # the array's ring of dummy units stands in for them, so the schematic leaves them out as the layout does
+    assert dummies(cells.render(cell, SIZES)) == []
+
+
+def test_drawn_unit_keeps_its_dummies():
+    from sulqa import netlist
+
+    text = netlist.render("qunit", SIZES)
+    assert len(dummies(text)) == 10
+    assert {device[1] for device in devices(text) if device[0] in dummies(text)} >= {"OUTP", "OUTN"}
+    array = cells.render("qunit", SIZES)
+    assert [line for line in text.splitlines() if line.startswith("X") and line.split()[0] not in dummies(text)] \
+        == [line for line in array.splitlines() if line.startswith("X")]

@@ -8,6 +8,7 @@ from sulqa import compression, corners, design, pdk
 from sulqa.layout import cells
 from sulqa.analysis import budgets, equations, gmid, model, stacks
 from sulqa.analysis.tables import TableError
+from sulqa.char import shift as cell_shift
 
 # terms of the landing budget that do not come from the circuit
 COUNT_RESOLUTION = 0.0002
@@ -53,12 +54,13 @@ def evaluate(sizes, tables, names):
             "iref_ua": sizes["bias"]["iref"],
         }
 
+    # the counted shift from the cells' own describing functions and input capacitance
     shifts = {}
     for name, row in rows.items():
         cases = []
         for fraction in compression.EXCESS:
-            cases.append(compression.shift(tables.shift, name, row["loss"], row["share"], fraction * row["unit"],
-                                           row["c_bp_land"], row["c_lp_land"]))
+            cases.append(cell_shift.estimate(tables.cells, name, row["loss"], row["share"], fraction * row["unit"],
+                                             row["c_bp_land"], row["c_lp_land"], row["base"]))
         row["shifts"] = cases
         shifts[name] = [case["pct"] / 100 for case in cases]
     offset, spread = compression.offset_and_spread(shifts)
@@ -269,7 +271,7 @@ def main(argv=None):
         result = evaluate(sizes, tables, names)
         text, failed = report(result, names, every)
     except (design.SizingError, corners.CornerError, pdk.KitError, TableError, budgets.BudgetError,
-            model.ModelError, gmid.GmidError, compression.CompressionError, ValueError) as error:
+            model.ModelError, gmid.GmidError, compression.CompressionError, cell_shift.ShiftError, ValueError) as error:
         print(f"analysis: {error}", file=sys.stderr)
         return 2
     print(text)

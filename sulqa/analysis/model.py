@@ -1,11 +1,13 @@
 """Per-corner small-signal figures of the biquad, from the sizing file and the generated tables."""
 
+import math
 from dataclasses import dataclass
 
 from sulqa import compression
 from sulqa.cells import bias_supply
 from sulqa.analysis import budgets, gmid, stacks
 from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
+from sulqa.char import shift as cell_shift
 
 # each output net carries 20 fF to VSS under the operating conditions
 LOAD = 20e-15
@@ -33,11 +35,13 @@ class Tables:
     devices: object
     shift: object
     stacks: object
+    # the cells' own transfer and input capacitance (sulqa.char.shift)
+    cells: object
 
 
 def load(sizes):
     """Every generated table, each checked against the sizes it was made from."""
-    return Tables(gmid.load(sizes), compression.load(sizes), stacks.load(sizes))
+    return Tables(gmid.load(sizes), compression.load(sizes), stacks.load(sizes), cell_shift.load(sizes))
 
 
 def device(tables, corner, kind, size, current):
@@ -126,11 +130,14 @@ def corner_figures(tables, sizes, corner):
     qcell = stacks.qcell(tables.stacks, corner)
 
     # The gm/ID tables hold the source at VSS, which reads the doublets' gm 1 to
-    # 4 % low against the whole cell with its source near 0.3 V. The cells' own
-    # runs set gm, and the tables' figures stay beside them for comparison.
-    for part in ("integrator", "loss"):
+    # 4 % low, and the ideal-tail doublets of the compression study read it 3 %
+    # low against the cells with their own bias and common-mode feedback. The
+    # cells' own transfer sets gm, and the tables' figures stay beside it.
+    for part, curves in (("integrator", ("gm_w1", "gm_w2")), ("loss", ("gm_q",))):
         parts[part]["gm_table"] = parts[part]["gm"]
-        parts[part]["gm"] = compression.gm(tables.shift, corner, part) * tails[part] / amps(sizes["bias"][part])
+        parts[part]["gm_pairs"] = compression.gm(tables.shift, corner, part) * tails[part] / amps(sizes["bias"][part])
+        gms = [cell_shift.gm(tables.cells, corner, curve) for curve in curves]
+        parts[part]["gm"] = math.prod(gms) ** (1 / len(gms))
     for cell, part in ((unit, "qunit"), (base, "qbase"), (trim, "trim")):
         # The unit's run has the real mirror, so its ratio is in already. The base
         # and trim are of the unit's kind and scale with their current.
@@ -141,14 +148,14 @@ def corner_figures(tables, sizes, corner):
     moscap = gmid.moscap(tables.devices, corner)
     mim = gmid.mim(tables.devices)
 
-    # capacitance per side of each node at F code 0
+    # capacitance per side of each node at F code 0, the Q units and base as the
+    # array holds them, without dummies of their own
     units = budgets.Q_CODES - 1
-    c_int_in = compression.input_capacitance(tables.shift, corner, "integrator", 0.0)
-    c_loss_in = compression.input_capacitance(tables.shift, corner, "loss", 0.0)
+    c_in = {curve: cell_shift.input_capacitance(tables.cells, corner, curve, 0.0) for curve in cell_shift.LOADS}
     c_bp = {
         "mim": 2 * mim["bp"]["c_f"] + mim["bp"]["c_bottom"] / 2,
-        "gm_w1 input": c_int_in,
-        "gm_q input": c_loss_in,
+        "gm_w1 input": c_in["gm_w1"],
+        "gm_q input": c_in["gm_q"],
         "gm_q output": parts["loss"]["c_out"],
         "gm_w2 output": parts["integrator"]["c_out"],
         "gm_in output": parts["input"]["c_out"],
@@ -162,7 +169,7 @@ def corner_figures(tables, sizes, corner):
     }
     c_lp = {
         "mim": 2 * mim["lp"]["c_f"] + mim["lp"]["c_bottom"] / 2,
-        "gm_w2 input": c_int_in,
+        "gm_w2 input": c_in["gm_w2"],
         "gm_w1 output": parts["integrator"]["c_out"],
         "F bank off": (budgets.F_CODES - 1) * moscap["off"],
         "load": LOAD,

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from sulqa import compression, corners, design, netlist, outputs, pdk, spice
+from sulqa import cells, compression, corners, design, netlist, outputs, pdk, spice
 from sulqa.analysis import tables
 from sulqa.analysis.tables import TableError
 
@@ -31,7 +31,7 @@ PAIRS = ("qbase", "trim")
 PARTS = DOUBLETS + ("qunit",) + PAIRS
 SWITCHES = ("switch", "source_switch")
 
-# instances of the drawn unit, as netlist.render names them
+# instances of the Q unit, as its template names them
 UNIT_DEVICES = {
     "pair_a": ("xmxa", NFET),
     "pair_b": ("xmxb", NFET),
@@ -88,9 +88,9 @@ def probes():
 
 
 def deck_settings(sizes, corner, models):
-    """What every deck of this module takes: the corner, the models and the drawn unit."""
+    """What every deck of this module takes: the corner, the models and the Q unit as the array holds it."""
     return {"models": models, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"],
-            "hold": HOLD, "qunit": netlist.render("qunit", sizes)}
+            "hold": HOLD, "qunit": cells.render("qunit", sizes)}
 
 
 def headroom_deck(sizes, name, corner, models):

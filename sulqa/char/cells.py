@@ -12,6 +12,7 @@ import numpy as np
 from sulqa import cells, compression, corners, design, outputs, pdk, spice
 from sulqa.analysis import budgets, gmid, model, stacks, tables
 from sulqa.analysis.tables import TableError
+from sulqa.char import shift
 
 GENERATOR = "python3 -m sulqa.char.cells"
 FOLDER = Path(__file__).resolve().parent / "tables"
@@ -427,7 +428,8 @@ def extreme(rows, column, pick=min, key=None):
 
 def hand(sizes, folder, chosen):
     """gm of each part and the Q = 20 code per corner, as the hand analysis has them."""
-    data = model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder), stacks.load(sizes, folder))
+    data = model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder), stacks.load(sizes, folder),
+                        shift.load(sizes))
     gm, codes = {}, {}
     for name in chosen:
         figures = model.corner_figures(data, sizes, name)

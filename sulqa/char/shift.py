@@ -471,13 +471,17 @@ def worst(spread):
 
 # analysis figures
 
-def cases(sizes, names, folder):
-    """Loss, share, base, unit and node capacitances at the landing code, and the landing terms, per corner."""
+def cases(sizes, names, folder, data):
+    """Loss, share, base, unit and node capacitances at the landing code, and the landing terms, per corner.
+
+    data holds the cells' curves of every corner in names, which the analysis takes its gm and input
+    capacitance from.
+    """
     from sulqa.analysis import gmid, model, stacks
     from sulqa.analysis.__main__ import evaluate
 
     analysis = model.Tables(gmid.load(sizes, folder=folder), compression.load(sizes, folder=folder),
-                            stacks.load(sizes, folder=folder))
+                            stacks.load(sizes, folder=folder), data)
     result = evaluate(sizes, analysis, list(names))
     found = {}
     for name in names:
@@ -583,8 +587,9 @@ def main(argv=None):
             print(f"{len(names)} corners in {timing['corners']:.0f} s, {len(seeds)} samples in "
                   f"{timing['samples']:.0f} s, cells' tables written")
 
-        found_cases, terms = cases(sizes, names, Path(args.analysis))
-        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis))[0].values()
+        found_cases, terms = cases(sizes, names, Path(args.analysis), data)
+        nominal_data = data if MISMATCH_CORNER in names else load(sizes, args.limits, folder)
+        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis), nominal_data)[0].values()
         by_corner = {name: shifts(data, name, found_cases[name]) for name in names}
         offset, spread = compression.offset_and_spread(
             {name: [case["pct"] for case in found] for name, found in by_corner.items()})

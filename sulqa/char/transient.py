@@ -357,9 +357,10 @@ def device_count(deck):
 # runs
 
 class Bench:
-    def __init__(self, sizes, corner, figures, mims, runs):
+    def __init__(self, sizes, corner, figures, mims, runs, name=CORNER):
         self.sizes = sizes
         self.corner = corner
+        self.name = name
         self.figures = figures
         self.mims = mims
         self.runs = Path(runs)
@@ -380,8 +381,8 @@ class Bench:
 
         sweep = {"points": points, "start": f"{start:.9e}", "stop": f"{stop:.9e}"}
         context = self.context(code, sweep=sweep, response="response.dat")
-        return spice.sweep("char_loop_ac.sp.j2", [CORNER], self.runs / label, read, context=context,
-                           errors=(TransientError,))[CORNER]
+        return spice.sweep("char_loop_ac.sp.j2", [self.name], self.runs / label, read, context=context,
+                           errors=(TransientError,))[self.name]
 
     def damping(self, code, centre):
         low, high = centre * (1 - SPAN), centre * (1 + SPAN)
@@ -405,8 +406,8 @@ class Bench:
         context = self.context(code, start=start, step=f"{STEP:.3e}", stop=f"{stop:.9e}",
                                waveform="waveform.dat")
         began = time.monotonic()
-        found = spice.sweep("char_loop_tran.sp.j2", [CORNER], self.runs / "tran", read, context=context,
-                            errors=(TransientError,))[CORNER]
+        found = spice.sweep("char_loop_tran.sp.j2", [self.name], self.runs / "tran", read, context=context,
+                            errors=(TransientError,))[self.name]
         found["wall"] = time.monotonic() - began
         return found
 
@@ -417,13 +418,32 @@ class Bench:
         context = {"gm": 2 * math.pi * frequency * IDEAL_CAPACITANCE, "capacitance": f"{IDEAL_CAPACITANCE:.6e}",
                    "amplitude": IDEAL_AMPLITUDE, "step": f"{STEP:.3e}",
                    "stop": f"{stop:.9e}", "waveform": "waveform.dat"}
-        return spice.sweep("char_loop_ideal.sp.j2", [CORNER], self.runs / "ideal", read, context=context,
-                           errors=(TransientError,))[CORNER]
+        return spice.sweep("char_loop_ideal.sp.j2", [self.name], self.runs / "ideal", read, context=context,
+                           errors=(TransientError,))[self.name]
 
 
 def load_tables(sizes, folder):
     return model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder),
-                        stacks.load(sizes, folder))
+                        stacks.load(sizes, folder), shift.load(sizes))
+
+
+def loop_f0(sizes, name, runs, folder=tables.FOLDER):
+    """The cells' loop against the hand analysis in f0, at the analysis's Q = 20 code and F code 0.
+
+    The loop holds the real transconductors, Q units, base, bias and
+    common-mode feedback, with the rest of each node (MIM, F bank, trim, load
+    and wiring) as capacitors of the analysis's figures.
+    """
+    data = load_tables(sizes, folder)
+    figures = model.corner_figures(data, sizes, name)
+    code = budgets.q20_code(figures)
+    c_bp, c_lp = node_totals(figures, code)
+    expected = budgets.node_f0(figures["gm_w"], figures["gm_w"], c_bp, c_lp)
+    bench = Bench(sizes, None, figures, gmid.mim(data.devices), runs, name)
+    scan = bench.ac(code, *SCAN, "scan")
+    found = bench.damping(code, peak(scan["frequency"], scan["response"]))
+    return {"code": code, "analysis": expected, "loop": found["f0"], "error": found["f0"] / expected - 1,
+            "inverse_q": found["a1"] / math.sqrt(found["a0"]), "analysis_inverse_q": budgets.inverse_q(figures, code)}
 
 
 def analysis_code(figures):
