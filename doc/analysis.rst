@@ -26,7 +26,7 @@ Each node carries a floating cap_mim_m3_1 made of two plates laid in opposite se
 How the figures are made
 ------------------------
 
-Three generators sweep the kit's models in ngspice at every corner of ``signoff/biquad.limits.toml`` and write the tables, each headed by the generator and the sizes it was made from (``make tables``, 7.5 minutes on two cores).
+Three generators sweep the kit's models in ngspice at every corner of ``signoff/biquad.limits.toml`` and write the tables, each headed by the generator and the sizes and corners it was made from (``make tables``, 7.5 minutes on two cores). The analysis reads each table against the sizing file and against the process, temperature and supply of every corner in the limits file it is given (``--limits``, the locked limits by default). A table made from other sizes or other corner settings is refused, and so is a table that holds one row twice (the same corner and device, or the same point of a sweep), whatever values the second copy carries.
 
 ``python3 -m sulqa.analysis.gmid`` sweeps one finger of every transistor geometry in the sizing file (switches and the MOScap left out), nfets at VDS = 0.5 V and pfets at 0.9 V with the source on its rail, and resamples gm/ID, gds/ID, Vdsat, the gate, gate-drain and drain-body capacitances and fT onto a grid of current density (1e-9 to 1e-5 A/um for nfets, to 3.2e-6 A/um for pfets, four points a decade). It also measures the MOScap on and off and the MIM plates by AC at 10.7 MHz.
 
@@ -91,7 +91,7 @@ ff_125  0.234 %    0.02   0.000 %   0.028 %       0.282 %
 
 At every corner at 125 C the sum lies between 0.280 and 0.282 %, and at 27 C between 0.231 and 0.234 %.
 
-The largest sum is 0.282 % (ff_125) against 0.42 %, which leaves 0.14 % for three sigma of mismatch at tt, where the plan left 0.08 %. The count windows that go with it are 20.0 us for the coarse search (half an F step) and 234 us for the final comparison (0.02 %), counting both zero crossings, for a retune time of 0.70 ms. The plan's 1.3 ms counted one crossing a period.
+The largest sum is 0.282 % (ff_125) against 0.42 %, which leaves 0.14 % for three sigma of mismatch at tt, where the plan left 0.08 %. The coarse search must resolve half the F step at every corner, so the least half step sets its count window: 0.169 % at fs_m40, which takes 27.6 us. The final comparison counts for 234 us (0.02 %). Both windows count both zero crossings, and they give a retune time of 0.76 ms. These window and retune figures come from a run on 2026-12-21, whose other figures are those on this page. The plan's 1.3 ms counted one crossing a period.
 
 The counted shift itself runs from -0.006 % to +0.050 % over the corners and the excess. The doublets' rising gate capacitance adds up to 0.015 % of it. The Q pairs settle at 6.2 to 9.0 mV for a tenth of a unit of excess and at 20 to 29 mV for a full unit.
 

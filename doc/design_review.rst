@@ -133,7 +133,7 @@ The plan's page of findings lists 23 cases from two turns of review before any d
      - The plan's page was corrected. Here the doublet ratio is chosen over the fifteen corners from describing functions (4.0 of 3.5 to 5.0, by its worst spread of 0.028 % against 0.098 % and more).
      - ``compression.choose_ratio`` in ``tests/test_compression.py``
 
-Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.70 ms, where the plan's 1.3 ms counts one crossing a period.
+Two figures of the plan did not hold in the hand analysis, and the numbers above use ours. The excess phase of the integrators takes 0.028 to 0.038 gm_w of damping at these sizes, read from an AC run of the loop at every corner (``loop.csv``). Driving one doublet alone with its outputs held gives a lag that reads about a quarter higher, because part of the gate-drain current returns through the input node in the loop (``tests/test_excess_phase.py``). The retune time with both zero crossings counted is 0.76 ms, with the coarse count window set by the least half F step (a run on 2026-12-21), where the plan's 1.3 ms counts one crossing a period.
 
 Second review of the plan
 -------------------------

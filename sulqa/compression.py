@@ -50,6 +50,8 @@ DESCRIBING = "describing.csv"
 CAPACITANCE = "doublet_cin.csv"
 DESCRIBING_COLUMNS = ("corner", "curve", "ratio", "amplitude", "drop", "gm")
 CAPACITANCE_COLUMNS = ("corner", "curve", "vid", "c_side")
+DESCRIBING_KEY = DESCRIBING_COLUMNS[:4]
+CAPACITANCE_KEY = CAPACITANCE_COLUMNS[:3]
 GENERATOR = "python3 -m sulqa.compression"
 TEMPLATE = "pair_dc.sp.j2"
 TRANSFER = "transfer.dat"
@@ -119,13 +121,20 @@ def cell_lists(sizes):
     return cells, loads
 
 
-def depends(sizes, names):
-    """What each table is made from: sizes, currents, ratios, grids and corners."""
+def depends(sizes, chosen):
+    """What each table is made from: sizes, currents, ratios, grids and corners.
+
+    chosen maps each corner's name to its process, temp and vdd, so a table
+    swept under other settings of a corner is refused as well as one of other
+    corners.
+    """
+    if not isinstance(chosen, dict):
+        raise CompressionError("the corners of a table must map each name to its process, temp and vdd")
     bias = sizes["bias"]
     parts = {part: {"big": device(sizes[part]["big"]), "small": device(sizes[part]["small"]),
                     "tail_ua": bias[part]} for part in DOUBLETS}
     describing = {
-        "corners": list(names),
+        "corners": dict(chosen),
         "qpair": {"pair": device(sizes["qunit"]["pair"]), "tail_ua": bias["qunit"]},
         "integrator": {**parts["integrator"], "ratios": candidates(sizes)},
         "loss": parts["loss"],
@@ -134,7 +143,7 @@ def depends(sizes, names):
         "hold": HOLD,
     }
     capacitance = {
-        "corners": list(names),
+        "corners": dict(chosen),
         **parts,
         "biases": [float(v) for v in BIASES],
         "frequency": FREQUENCY,
@@ -376,12 +385,14 @@ def assemble(describing, capacitance, names, ratios, options):
 
 
 def load(sizes, limits=corners.LIMITS, folder=tables.FOLDER):
-    """Both tables, refused if missing, garbled or made from other sizes."""
-    names = list(corners.load(limits))
-    describing_depends, capacitance_depends = depends(sizes, names)
+    """Both tables, refused if missing, garbled, or made from other sizes or corners than those of limits."""
+    every = corners.load(limits)
+    names = list(every)
+    describing_depends, capacitance_depends = depends(sizes, every)
     folder = Path(folder)
-    describing = tables.read(folder / DESCRIBING, describing_depends, DESCRIBING_COLUMNS)
-    capacitance = tables.read(folder / CAPACITANCE, capacitance_depends, CAPACITANCE_COLUMNS)
+    describing = tables.read(folder / DESCRIBING, describing_depends, DESCRIBING_COLUMNS, DESCRIBING_KEY)
+    capacitance = tables.read(folder / CAPACITANCE, capacitance_depends, CAPACITANCE_COLUMNS,
+                              CAPACITANCE_KEY)
     ratios = {part: width_ratio(sizes[part]) for part in DOUBLETS}
     return assemble(describing, capacitance, names, ratios, candidates(sizes))
 
@@ -560,7 +571,7 @@ def main(argv=None):
         found = measure(names, cells, loads, args.runs, workers=args.workers, limits=args.limits)
         results = [found[name] for name in names]
         describing_rows, capacitance_rows = table_rows(names, cells, loads, results)
-        describing_depends, capacitance_depends = depends(sizes, names)
+        describing_depends, capacitance_depends = depends(sizes, chosen)
         folder = Path(args.tables)
         folder.mkdir(parents=True, exist_ok=True)
         tables.write(folder / DESCRIBING, GENERATOR, describing_depends, DESCRIBING_COLUMNS, describing_rows)

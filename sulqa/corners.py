@@ -1,5 +1,6 @@
 """Process and temperature corners, as the locked limits name them."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from sulqa import design
 LIMITS = design.ROOT / "signoff" / "biquad.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KIT = "sky130"
+KEYS = ("name", "process", "temp", "vdd")
 
 
 class CornerError(ValueError):
@@ -28,17 +30,33 @@ def load(path=LIMITS):
     if kit != KIT:
         raise CornerError(f"{design.shown(path)} names kit {kit!r}; only {KIT} is on this machine")
 
+    entries = limits.get("corner", [])
+    if not isinstance(entries, list):
+        raise CornerError(f"{design.shown(path)}: corner must be an array of tables, one a corner")
     corners = {}
-    for entry in limits.get("corner", []):
-        try:
-            name, process, temp, vdd = entry["name"], entry["process"], entry["temp"], entry["vdd"]
-        except (KeyError, TypeError):
-            raise CornerError(f"{design.shown(path)}: a corner needs name, process, temp and vdd") from None
-        if process not in PROCESSES:
-            raise CornerError(f"{design.shown(path)}: corner {name} has process {process!r}")
+    for index, entry in enumerate(entries, start=1):
+        if not isinstance(entry, dict):
+            raise CornerError(f"{design.shown(path)}: corner {index} is not a table")
+        name = entry.get("name")
+        if name is None:
+            raise CornerError(f"{design.shown(path)}: corner {index} has no name")
+        if not isinstance(name, str) or not name:
+            raise CornerError(f"{design.shown(path)}: corner {index} has the name {name!r}, which is not text")
+        where = f"{design.shown(path)}: corner {name}"
+        missing = [key for key in KEYS if key not in entry]
+        if missing:
+            raise CornerError(f"{where} has no {' or '.join(missing)}; a corner needs name, process, temp and vdd")
+        if entry["process"] not in PROCESSES:
+            raise CornerError(f"{where}: process = {entry['process']!r} is none of {', '.join(PROCESSES)}")
+        for key in ("temp", "vdd"):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CornerError(f"{where}: {key} = {value!r} is not a finite number")
+        if entry["vdd"] <= 0:
+            raise CornerError(f"{where}: vdd = {entry['vdd']!r} must be positive")
         if name in corners:
-            raise CornerError(f"{design.shown(path)}: corner {name} is listed twice")
-        corners[name] = {"process": process, "temp": float(temp), "vdd": float(vdd)}
+            raise CornerError(f"{where} is listed twice")
+        corners[name] = {"process": entry["process"], "temp": float(entry["temp"]), "vdd": float(entry["vdd"])}
     if not corners:
         raise CornerError(f"{design.shown(path)} lists no corners")
     return corners

@@ -134,6 +134,7 @@ def load(path=DEFAULT):
                 raise SizingError(f"{name}: [{cell}] has no {device}")
             check_device(f"{name}: {cell}.{device}", table[device], LEAST_MIM if cell == "mim" else LEAST)
     check_currents(name, sizes)
+    check_mirror(name, sizes)
     check_control(name, sizes)
     return sizes
 
@@ -161,6 +162,38 @@ def check_currents(name, sizes):
         value = table[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise SizingError(f"{name}: bias.{key} must be a positive number of uA, not {value!r}")
+
+
+def mirror_lines(sizes):
+    """(line, [bias] key, divisor, what the divisor counts) of every mirror leg of the bias cell.
+
+    A leg carries bias[key] / divisor. The doublets' tail and load lines carry
+    one finger's current of their part, the common-mode feedback line half a
+    node's current, and the Q-unit and trim legs their whole current.
+    """
+    found = []
+    for line, part in (("I", "integrator"), ("L", "loss"), ("N", "input")):
+        for prefix, device in (("NB", "tail"), ("PB", "load")):
+            fingers = sizes[part][device]["fingers"]
+            found.append((f"{prefix}_{line}", part, fingers, f"the {fingers} fingers of {part}.{device}"))
+    found += [("NB_C", "cmfb", 2, "the two halves of a node's feedback"), ("NB", "qunit", 1, None),
+              ("trim", "trim", 1, None)]
+    return found
+
+
+def check_mirror(name, sizes):
+    """Every mirror leg must be a whole number of fingers of the reference diode."""
+    bias = sizes["bias"]
+    diodes = sizes["reference"]["n"]["fingers"]
+    unit = bias["iref"] / diodes
+    for line, key, divisor, what in mirror_lines(sizes):
+        current = bias[key] / divisor
+        count = current / unit
+        if round(count) < 1 or abs(count - round(count)) > 1e-6 * count:
+            split = f" over {what}" if divisor > 1 else ""
+            raise SizingError(f"{name}: bias.{key} = {bias[key]:g} uA{split} gives the {line} line {current:.6g} uA, "
+                              f"{count:.4g} mirror fingers of bias.iref / reference.n.fingers = {bias['iref']:g} uA / "
+                              f"{diodes} = {unit:.6g} uA; a line must be a whole number of them")
 
 
 def model(part, device):

@@ -1,10 +1,12 @@
+import math
 import re
+import shutil
 
 import pytest
 
 from sulqa import corners, design
 from sulqa.analysis import __main__ as analysis
-from sulqa.analysis import budgets, model
+from sulqa.analysis import budgets, equations, model, tables
 
 EVERY = corners.load()
 NAMES = list(EVERY)
@@ -171,3 +173,45 @@ def test_headroom_is_judged_when_other_corners_are_asked_for(capsys):
     assert analysis.main(["--corners", "tt_27"]) == 0
     out = capsys.readouterr().out
     assert re.search(r"headroom\s+ss_m40 \S+", out)
+
+
+def test_cli_refuses_a_repeated_moscap_row(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "tables"
+    shutil.copytree(tables.FOLDER, folder)
+    path = folder / "moscap.csv"
+    lines = path.read_text().splitlines()
+    first = next(number for number, line in enumerate(lines, start=1) if line.startswith("tt_27,on,"))
+    path.write_text("\n".join(lines + ["tt_27,on,9.9e-14"]) + "\n")
+    monkeypatch.setattr(tables, "FOLDER", folder)
+    assert analysis.main([]) == 2
+    err = capsys.readouterr().err
+    assert f"moscap.csv:{len(lines) + 1}: repeats the row of line {first} (corner tt_27, device on)" in err
+
+
+# coarse count window
+
+def half_steps(*values):
+    return {f"c{index}": {"half_step": value} for index, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("values, least", [((0.0017, 0.0023), "c0"), ((0.0023, 0.0017), "c1"),
+                                           ((0.0023, 0.0017, 0.00170001), "c1")])
+def test_the_coarse_window_is_taken_from_the_least_half_step(values, least):
+    rows = half_steps(*values)
+    assert analysis.least_half_step(rows) == (least, rows[least]["half_step"])
+
+
+@pytest.mark.parametrize("values", [(), (0.0017, math.nan), (0.0, 0.0017), (-0.001, 0.0017), (math.inf,)])
+def test_the_coarse_window_refuses_steps_it_cannot_compare(values):
+    with pytest.raises(budgets.BudgetError):
+        analysis.least_half_step(half_steps(*values))
+
+
+def test_the_coarse_window_serves_every_corner(result):
+    evaluated, _ = result
+    text, _ = analysis.report(evaluated, NAMES, EVERY)
+    least = min(NAMES, key=lambda name: evaluated["rows"][name]["half_step"])
+    window = equations.count_window(evaluated["rows"][least]["half_step"], budgets.F_TARGET)
+    for name in NAMES:
+        assert equations.count_window(evaluated["rows"][name]["half_step"], budgets.F_TARGET) <= window
+    assert f"coarse {window * 1e6:.1f} us (half the least F step, {least})" in text

@@ -406,5 +406,9 @@ def test_corner_shifts_are_read_back_and_checked(tmp_path, sizes, limits):
     assert len(shift.load_shifts(sizes, limits, tmp_path)) == len(rows)
 
     tables.write(tmp_path / shift.SHIFTS, "test", made, shift.SHIFT_COLUMNS, rows[1:] + rows[:1] + rows[:1])
+    with pytest.raises(tables.TableError, match=f":{len(rows) + 4}: repeats the row of line {len(rows) + 3} "):
+        shift.load_shifts(sizes, limits, tmp_path)
+
+    tables.write(tmp_path / shift.SHIFTS, "test", made, shift.SHIFT_COLUMNS, rows[1:])
     with pytest.raises(tables.TableError, match="one a corner"):
         shift.load_shifts(sizes, limits, tmp_path)

@@ -306,7 +306,7 @@ def write_synthetic(folder, sizes, names):
         capacitance = {curve: 75e-15 + 6e-13 * compression.BIASES**2 for curve in compression.DOUBLETS}
         results.append({"curves": curves, "capacitance": capacitance})
     describing, capacitance = compression.table_rows(names, cells, loads, results)
-    describing_depends, capacitance_depends = compression.depends(sizes, names)
+    describing_depends, capacitance_depends = compression.depends(sizes, corners.pick(corners.load(), names))
     tables.write(folder / compression.DESCRIBING, "test", describing_depends, compression.DESCRIBING_COLUMNS,
                  describing)
     tables.write(folder / compression.CAPACITANCE, "test", capacitance_depends, compression.CAPACITANCE_COLUMNS,
@@ -646,7 +646,7 @@ def test_one_corner_reproduces_the_committed_tables(tmp_path):
     assert compression.main(["--corners", "tt_27", "--runs", str(tmp_path / "runs"), "--tables", str(folder)]) == 0
     committed = compression.load(sizes)
     chosen = corners.pick(corners.load(), ["tt_27"])
-    fresh = tables.read(folder / compression.DESCRIBING, compression.depends(sizes, list(chosen))[0],
+    fresh = tables.read(folder / compression.DESCRIBING, compression.depends(sizes, chosen)[0],
                         compression.DESCRIBING_COLUMNS)
     for row in fresh:
         ratio = None if row["curve"] != "integrator" else row["ratio"]

@@ -139,3 +139,61 @@ def test_missing_control_part_is_refused(tmp_path):
     path.write_text(design.DEFAULT.read_text().replace("loss = { w = 1.0, l = 2.0, fingers = 1 }\n", ""))
     with pytest.raises(design.SizingError, match=r"\[control\] has no loss"):
         design.load(path)
+
+
+# mirror grid of the bias currents
+
+def sizing_with_bias(tmp_path, key, value):
+    text = design.DEFAULT.read_text()
+    line = f"{key} = {design.load()['bias'][key]}\n"
+    assert text.count(line) == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(line, f"{key} = {value}\n"))
+    return path
+
+
+@pytest.mark.parametrize("key, value, named", [
+    ("iref", 1.2, "bias.integrator = 5.5 uA over the 4 fingers of integrator.tail"),
+    ("iref", 1.0, "bias.integrator = 5.5 uA over the 4 fingers of integrator.tail"),
+    ("integrator", 5.51, "bias.integrator = 5.51 uA over the 4 fingers of integrator.tail"),
+    ("loss", 2.43, "bias.loss = 2.43 uA over the 2 fingers of loss.tail"),
+    ("input", 0.3, "bias.input = 0.3 uA gives the NB_N line"),
+    ("cmfb", 2.7, "bias.cmfb = 2.7 uA over the two halves of a node's feedback"),
+    ("qunit", 0.05, "bias.qunit = 0.05 uA gives the NB line"),
+    ("qunit", 0.0275, "bias.qunit = 0.0275 uA gives the NB line"),
+    ("trim", 0.1, "bias.trim = 0.1 uA gives the trim line"),
+])
+def test_a_current_off_the_mirror_grid_is_named(tmp_path, key, value, named):
+    path = sizing_with_bias(tmp_path, key, value)
+    with pytest.raises(design.SizingError) as error:
+        design.load(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}: {named}"), message
+    assert "bias.iref / reference.n.fingers" in message and "whole number" in message
+
+
+@pytest.mark.parametrize("key, value", [("iref", 0.55), ("iref", 0.275), ("qunit", 0.11), ("trim", 0.055),
+                                        ("cmfb", 0.11), ("input", 0.055)])
+def test_a_current_on_the_mirror_grid_loads(tmp_path, key, value):
+    design.load(sizing_with_bias(tmp_path, key, value))
+
+
+def test_a_pfet_leg_off_the_grid_is_named(tmp_path):
+    # 2.42 uA splits into whole fingers over loss.tail's 2 fingers but not over loss.load's 5
+    text = design.DEFAULT.read_text()
+    entry = "load = { w = 2.0, l = 4.0, fingers = 4 }\n"
+    assert text.count(entry) == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(entry, "load = { w = 2.1, l = 4.0, fingers = 5 }\n"))
+    with pytest.raises(design.SizingError, match=r"bias\.loss = 2\.42 uA over the 5 fingers of loss\.load gives the PB_L"):
+        design.load(path)
+
+
+def test_the_mirror_lines_are_the_bias_cell_legs():
+    from sulqa import cells
+
+    sizes = design.load()
+    legs = {line: sizes["bias"][key] / divisor for line, key, divisor, _ in design.mirror_lines(sizes)}
+    built = {line["name"]: line["current"] for line in cells.lines(sizes)}
+    built["trim"] = sizes["bias"]["trim"]
+    assert legs == pytest.approx(built)

@@ -143,6 +143,21 @@ def noise(row, temp):
     return result.differential, result.shares
 
 
+def least_half_step(rows):
+    """Corner and value of the least half F step at the landing code.
+
+    The coarse count must resolve half a step at every corner, and the least
+    step needs the longest window, so it sets the window for all of them.
+    """
+    if not rows:
+        raise budgets.BudgetError("no corners to take the coarse count window from")
+    for name, row in rows.items():
+        if not (math.isfinite(row["half_step"]) and row["half_step"] > 0):
+            raise budgets.BudgetError(f"{name}: half the F step is {row['half_step']!r}, not a positive number")
+    name = min(rows, key=lambda name: rows[name]["half_step"])
+    return name, rows[name]["half_step"]
+
+
 def report(result, names, every):
     rows = result["rows"]
     out = []
@@ -197,10 +212,12 @@ def report(result, names, every):
         out.append(f"{name:<8} " + " ".join(f"{percent(terms[key]):>16}" for key in keys)
                    + f" {percent(sum(terms.values())):>8}")
     fine = equations.count_window(COUNT_RESOLUTION, budgets.F_TARGET)
-    coarse = equations.count_window(max(row["half_step"] for row in rows.values()), budgets.F_TARGET)
+    least, half_step = least_half_step(rows)
+    coarse = equations.count_window(half_step, budgets.F_TARGET)
     retune = equations.retune_time(budgets.F_TARGET, 20, budgets.F_BITS, budgets.Q_BITS, coarse, fine)
-    out.append(f"count windows: coarse {coarse * 1e6:.1f} us (half an F step), fine {fine * 1e6:.1f} us "
-               f"({percent(COUNT_RESOLUTION)} %), both zero crossings counted; retune time {retune * 1e3:.3f} ms")
+    out.append(f"count windows: coarse {coarse * 1e6:.1f} us (half the least F step, {least}), fine "
+               f"{fine * 1e6:.1f} us ({percent(COUNT_RESOLUTION)} %), both zero crossings counted; "
+               f"retune time {retune * 1e3:.3f} ms")
 
     out.append("")
     out.append("transition frequency over f0 at code 0, least device")
@@ -265,7 +282,7 @@ def main(argv=None):
         sizes = design.load(args.sizes)
         every = corners.load(args.limits)
         names = list(corners.pick(every, args.corners) if args.corners else every)
-        tables = model.load(sizes)
+        tables = model.load(sizes, args.limits)
         result = evaluate(sizes, tables, names)
         text, failed = report(result, names, every)
     except (design.SizingError, corners.CornerError, pdk.KitError, TableError, budgets.BudgetError,

@@ -51,6 +51,10 @@ GMID_COLUMNS = ("corner", "model", "w", "l", "id_w", "vgs", "gm_id", "gds_id", "
 CURVES = GMID_COLUMNS[5:12]
 MOSCAP_COLUMNS = ("corner", "device", "c")
 MIM_COLUMNS = ("part", "c_f", "c_bottom")
+# columns that tell the rows of each table apart
+GMID_KEY = GMID_COLUMNS[:5]
+MOSCAP_KEY = ("corner", "device")
+MIM_KEY = ("part",)
 STATES = ("on", "off")
 
 
@@ -330,7 +334,7 @@ def key_nm(width, length):
 
 
 def read_gmid(path, model, sizes, selected):
-    rows = tables.read(path, depends(model, sizes, selected), GMID_COLUMNS)
+    rows = tables.read(path, depends(model, sizes, selected), GMID_COLUMNS, GMID_KEY)
     grouped = {}
     for row in rows:
         if row["model"] != model or row["corner"] not in selected:
@@ -365,7 +369,7 @@ def load(sizes=None, folder=None, limits=None):
 
     path = folder / FILES["moscap"]
     moscaps = {}
-    for row in tables.read(path, depends("moscap", sizes, every), MOSCAP_COLUMNS):
+    for row in tables.read(path, depends("moscap", sizes, every), MOSCAP_COLUMNS, MOSCAP_KEY):
         if row["corner"] not in every or row["device"] not in STATES:
             raise TableError(f"{path}: a row names {row['device']} at {row['corner']}")
         moscaps.setdefault(row["corner"], {})[row["device"]] = row["c"]
@@ -375,7 +379,7 @@ def load(sizes=None, folder=None, limits=None):
 
     path = folder / FILES["mim"]
     mims = {}
-    for row in tables.read(path, depends("mim", sizes, mim_corner(every)), MIM_COLUMNS):
+    for row in tables.read(path, depends("mim", sizes, mim_corner(every)), MIM_COLUMNS, MIM_KEY):
         mims[row["part"]] = {"c_f": row["c_f"], "c_bottom": row["c_bottom"]}
     if set(mims) != {"bp", "lp"}:
         raise TableError(f"{path}: the parts are {sorted(mims)}, expected bp and lp")

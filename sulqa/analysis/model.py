@@ -2,9 +2,10 @@
 
 from dataclasses import dataclass
 
-from sulqa import compression
+from sulqa import compression, corners
 from sulqa.cells import bias_supply
 from sulqa.analysis import budgets, gmid, stacks
+from sulqa.analysis import tables as table_files
 from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
 
 # each output net carries 20 fF to VSS under the operating conditions
@@ -35,9 +36,11 @@ class Tables:
     stacks: object
 
 
-def load(sizes):
-    """Every generated table, each checked against the sizes it was made from."""
-    return Tables(gmid.load(sizes), compression.load(sizes), stacks.load(sizes))
+def load(sizes, limits=corners.LIMITS, folder=None):
+    """Every generated table, each checked against the sizes and the corners of limits it was made from."""
+    folder = table_files.FOLDER if folder is None else folder
+    return Tables(gmid.load(sizes, folder, limits), compression.load(sizes, limits, folder),
+                  stacks.load(sizes, folder, limits))
 
 
 def device(tables, corner, kind, size, current):

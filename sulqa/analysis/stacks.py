@@ -20,6 +20,9 @@ LOOP = "loop.csv"
 LOOP_COLUMNS = ("corner", "gm_w", "g_out", "inverse_q", "excess")
 HEADROOM_COLUMNS = ("corner", "part", "device", "vds", "vdsat", "margin", "id", "ratio")
 QCELL_COLUMNS = ("corner", "device", "g_side", "c_side", "gm_pair")
+LOOP_KEY = ("corner",)
+HEADROOM_KEY = ("corner", "part", "device")
+QCELL_KEY = ("corner", "device")
 
 HOLD = 0.9
 FREQUENCY = 10.7e6
@@ -205,10 +208,10 @@ def run_corner(sizes, name, corner, models, runs, gm_w):
     return headroom, qcell, loop
 
 
-def generate(sizes, chosen, runs, workers=1):
-    models = spice.models()
+def generate(sizes, chosen, runs, workers=1, limits=corners.LIMITS):
     # the loop's capacitor follows each corner's gm_w, from the describing-function table
-    shift = compression.load(sizes)
+    shift = compression.load(sizes, limits)
+    models = spice.models()
     gm_w = {name: compression.gm(shift, name, "integrator") for name in chosen}
     results = spice.each(lambda item: run_corner(sizes, item[0], item[1], models, runs, gm_w[item[0]]),
                          chosen.items(), workers)
@@ -238,7 +241,7 @@ def main(argv=None):
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners or list(every))
         sizes = design.load(args.sizes)
-        stack_rows, cell_rows, loop_rows = generate(sizes, chosen, args.runs, args.workers)
+        stack_rows, cell_rows, loop_rows = generate(sizes, chosen, args.runs, args.workers, args.limits)
         out.mkdir(parents=True, exist_ok=True)
         try:
             tables.write(paths[0], GENERATOR, headroom_depends(sizes, chosen), HEADROOM_COLUMNS, stack_rows)
@@ -268,9 +271,9 @@ def load(sizes, folder=tables.FOLDER, limits=corners.LIMITS):
     """Both tables for the given sizes at every corner of the limits."""
     every = corners.load(limits)
     folder = Path(folder)
-    headroom = tables.read(folder / HEADROOM, headroom_depends(sizes, every), HEADROOM_COLUMNS)
-    qcell = tables.read(folder / QCELL, qcell_depends(sizes, every), QCELL_COLUMNS)
-    loop = tables.read(folder / LOOP, loop_depends(sizes, every), LOOP_COLUMNS)
+    headroom = tables.read(folder / HEADROOM, headroom_depends(sizes, every), HEADROOM_COLUMNS, HEADROOM_KEY)
+    qcell = tables.read(folder / QCELL, qcell_depends(sizes, every), QCELL_COLUMNS, QCELL_KEY)
+    loop = tables.read(folder / LOOP, loop_depends(sizes, every), LOOP_COLUMNS, LOOP_KEY)
 
     expected = [(part, device) for part, device, *_ in probes()]
     data = {"corners": list(every), "headroom": {}, "qcell": {}, "loop": {}}

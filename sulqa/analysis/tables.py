@@ -34,11 +34,13 @@ def write(path, generator, depends, columns, rows):
     temporary.replace(path)
 
 
-def read(path, depends, columns):
+def read(path, depends, columns, key=None):
     """Rows of a table as dicts; text columns stay text, the rest must be finite numbers.
 
     depends must equal what the table was made from, so a table left over from
-    other sizes is refused rather than read.
+    other sizes is refused rather than read. key names the columns that tell
+    one row from another, and a second row with the same values in them is
+    refused, so that a repeated row cannot quietly replace the first.
     """
     path = Path(path)
     try:
@@ -58,6 +60,11 @@ def read(path, depends, columns):
     header = next(reader)
     if header != list(columns):
         raise TableError(f"{path}: columns are {header}, expected {list(columns)}")
+    key = tuple(columns if key is None else key)
+    unknown = [name for name in key if name not in columns]
+    if unknown:
+        raise TableError(f"{path}: the key names {', '.join(unknown)}, which is no column")
+    first = {}
     rows = []
     for number, fields in enumerate(reader, start=4):
         if len(fields) != len(columns):
@@ -74,6 +81,12 @@ def read(path, depends, columns):
             if not math.isfinite(value):
                 raise TableError(f"{path}:{number}: {name} is not finite: {field!r}")
             row[name] = value
+        values = tuple(row[name] for name in key)
+        if values in first:
+            named = ", ".join(f"{name} {row[name]:g}" if isinstance(row[name], float) else f"{name} {row[name]}"
+                              for name in key)
+            raise TableError(f"{path}:{number}: repeats the row of line {first[values]} ({named})")
+        first[values] = number
         rows.append(row)
     if not rows:
         raise TableError(f"{path} has no rows")

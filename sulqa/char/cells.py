@@ -23,6 +23,9 @@ OTA_COLUMNS = ("corner", "part", "gm_low", "gm_rf", "phase_rf", "gout_low", "gou
 HEADROOM_COLUMNS = ("corner", "part", "device", "units", "f_code", "vds", "vdsat", "margin")
 CMFB_COLUMNS = ("corner", "part", "units", "f_code", "cm", "loop_gain", "unity", "phase_margin")
 CURRENTS_COLUMNS = ("corner", "part", "current", "design", "ratio")
+# columns that tell the rows of each table apart
+KEYS = {OTA: ("corner", "part"), HEADROOM: ("corner", "part"), CMFB: ("corner", "part", "units", "f_code"),
+        CURRENTS: ("corner", "part")}
 
 # limits: the sizing budget's headroom, and our own on the nodes' common mode and loop
 HEADROOM_LIMIT = budgets.LIMITS["headroom"]
@@ -287,14 +290,14 @@ def bench(sizes):
             "input_cm": INPUT_CM}
 
 
-def run_otas(sizes, chosen, runs, workers):
+def run_otas(sizes, chosen, runs, workers, limits=corners.LIMITS):
     context = {**bench(sizes), "otas": list(PARTS.values()), "short": SHORT, "frequencies": FREQUENCIES}
     return spice.sweep("ota_char.sp.j2", list(chosen), Path(runs) / "ota",
                        lambda text, folder: read_ota(text, f"{folder}/ota_char.log"),
-                       context=context, workers=workers, errors=(CharError,))
+                       context=context, workers=workers, limits=limits, errors=(CharError,))
 
 
-def run_biquad(sizes, chosen, runs, workers, codes):
+def run_biquad(sizes, chosen, runs, workers, codes, limits=corners.LIMITS):
     """Every case at every corner, keyed by corner and then by case name; codes holds each corner's Q = 20 code."""
     common = bench(sizes)
     probe_list = probes(common["library"])
@@ -312,7 +315,7 @@ def run_biquad(sizes, chosen, runs, workers, codes):
 
         label = case(bank, code, 0.0, 0)["name"]
         found = spice.sweep("cmfb_loop.sp.j2", list(chosen), Path(runs) / "cmfb" / label, read,
-                            context=context, workers=workers, errors=(CharError,))
+                            context=context, workers=workers, limits=limits, errors=(CharError,))
         for name, result in found.items():
             results[name][label] = result
     return results
@@ -425,9 +428,9 @@ def extreme(rows, column, pick=min, key=None):
 
 # hand analysis
 
-def hand(sizes, folder, chosen):
+def hand(sizes, folder, chosen, limits=corners.LIMITS):
     """gm of each part and the Q = 20 code per corner, as the hand analysis has them."""
-    data = model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder), stacks.load(sizes, folder))
+    data = model.load(sizes, limits, folder)
     gm, codes = {}, {}
     for name in chosen:
         figures = model.corner_figures(data, sizes, name)
@@ -453,7 +456,7 @@ def load(sizes, folder=FOLDER, limits=corners.LIMITS):
     made_from = depends(sizes, every)
     data = {}
     for path, columns in zip(paths(folder), (OTA_COLUMNS, HEADROOM_COLUMNS, CMFB_COLUMNS, CURRENTS_COLUMNS)):
-        rows = tables.read(path, made_from, columns)
+        rows = tables.read(path, made_from, columns, KEYS[path.name])
         missing = [name for name in every if not any(row["corner"] == name for row in rows)]
         if missing:
             raise TableError(f"{path}: no rows of {', '.join(missing)}")
@@ -529,9 +532,9 @@ def main(argv=None):
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners or list(every))
         sizes = design.load(args.sizes)
-        hand_gm, codes = hand(sizes, args.analysis, chosen)
-        ota = ota_rows(run_otas(sizes, chosen, args.runs, args.workers))
-        found = run_biquad(sizes, chosen, args.runs, args.workers, codes)
+        hand_gm, codes = hand(sizes, args.analysis, chosen, args.limits)
+        ota = ota_rows(run_otas(sizes, chosen, args.runs, args.workers, args.limits))
+        found = run_biquad(sizes, chosen, args.runs, args.workers, codes, args.limits)
         headroom = headroom_rows(found)
         cmfb = cmfb_rows(found)
         currents = current_rows(found, sizes)

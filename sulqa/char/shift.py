@@ -76,6 +76,12 @@ CAPACITANCE_COLUMNS = ("corner", "curve", "vid", "c_side")
 CASE_COLUMNS = ("loss", "share", "base", "unit", "c_bp", "c_lp")
 SHIFT_COLUMNS = ("corner", "excess", *CASE_COLUMNS, "amplitude", "gm_pct", "cap_pct", "pct")
 SAMPLE_COLUMNS = ("seed", "excess", "centre", "amplitude", "gm_pct", "cap_pct", "pct")
+# columns that tell the rows of each table apart
+DESCRIBING_KEY = ("corner", "curve", "amplitude")
+CELLS_KEY = ("corner", "curve")
+CAPACITANCE_KEY = ("corner", "curve", "vid")
+SHIFT_KEY = ("corner", "excess")
+SAMPLE_KEY = ("seed", "excess")
 
 
 class ShiftError(RuntimeError):
@@ -283,9 +289,9 @@ def label(seed):
 
 def read_cells(folder, names, made, files):
     folder = Path(folder)
-    describing = tables.read(folder / files[0], made, DESCRIBING_COLUMNS)
-    summary = tables.read(folder / files[1], made, CELLS_COLUMNS)
-    capacitance = tables.read(folder / files[2], made, CAPACITANCE_COLUMNS)
+    describing = tables.read(folder / files[0], made, DESCRIBING_COLUMNS, DESCRIBING_KEY)
+    summary = tables.read(folder / files[1], made, CELLS_COLUMNS, CELLS_KEY)
+    capacitance = tables.read(folder / files[2], made, CAPACITANCE_COLUMNS, CAPACITANCE_KEY)
     return assemble(describing, summary, capacitance, names)
 
 
@@ -305,7 +311,7 @@ def load_sample_cells(sizes, folder=FOLDER, seeds=None):
 def load_shifts(sizes, limits=corners.LIMITS, folder=FOLDER):
     """The shift of every corner at each excess, as rows of SHIFT_COLUMNS."""
     names = list(corners.load(limits))
-    rows = tables.read(Path(folder) / SHIFTS, depends(sizes, names), SHIFT_COLUMNS)
+    rows = tables.read(Path(folder) / SHIFTS, depends(sizes, names), SHIFT_COLUMNS, SHIFT_KEY)
     expected = {(name, float(fraction)) for name in names for fraction in EXCESS}
     found = [(row["corner"], row["excess"]) for row in rows]
     if len(found) != len(expected) or set(found) != expected:
@@ -316,7 +322,8 @@ def load_shifts(sizes, limits=corners.LIMITS, folder=FOLDER):
 def load_sample_shifts(sizes, folder=FOLDER):
     """The shift of every mismatch sample at each excess, as rows of SAMPLE_COLUMNS."""
     seeds = list(range(1, SAMPLES + 1))
-    rows = tables.read(Path(folder) / SAMPLE_SHIFTS, depends(sizes, [MISMATCH_CORNER], seeds), SAMPLE_COLUMNS)
+    rows = tables.read(Path(folder) / SAMPLE_SHIFTS, depends(sizes, [MISMATCH_CORNER], seeds), SAMPLE_COLUMNS,
+                       SAMPLE_KEY)
     expected = {(seed, float(fraction)) for seed in seeds for fraction in EXCESS}
     found = [(int(row["seed"]), row["excess"]) for row in rows]
     if len(found) != len(expected) or set(found) != expected:
@@ -471,13 +478,12 @@ def worst(spread):
 
 # analysis figures
 
-def cases(sizes, names, folder):
+def cases(sizes, names, folder, limits=corners.LIMITS):
     """Loss, share, base, unit and node capacitances at the landing code, and the landing terms, per corner."""
-    from sulqa.analysis import gmid, model, stacks
+    from sulqa.analysis import model
     from sulqa.analysis.__main__ import evaluate
 
-    analysis = model.Tables(gmid.load(sizes, folder=folder), compression.load(sizes, folder=folder),
-                            stacks.load(sizes, folder=folder))
+    analysis = model.load(sizes, limits, folder)
     result = evaluate(sizes, analysis, list(names))
     found = {}
     for name in names:
@@ -489,9 +495,9 @@ def cases(sizes, names, folder):
 
 # command
 
-def run(sizes, names, runs, workers, seeds=None):
+def run(sizes, names, runs, workers, seeds=None, limits=corners.LIMITS):
     """Table rows of every corner, or of every seed at the mismatch corner."""
-    raw = spice.sweep(TEMPLATE, names, runs, read_run, context=context(sizes), workers=workers,
+    raw = spice.sweep(TEMPLATE, names, runs, read_run, context=context(sizes), workers=workers, limits=limits,
                       errors=(compression.CompressionError, ShiftError), seeds=seeds)
     labels = [key if seeds is None else label(key[1]) for key in raw]
     describing, summary, capacitance = [], [], []
@@ -560,17 +566,20 @@ def main(argv=None):
         seeds = list(range(1, args.samples + 1))
         made = depends(sizes, names)
         sample_made = depends(sizes, [MISMATCH_CORNER], seeds)
+        # the analysis tables are read before any run, so a refused table costs no ngspice time
+        found_cases, terms = cases(sizes, names, Path(args.analysis), args.limits)
+        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis), args.limits)[0].values()
 
         if args.reuse:
             data = load(sizes, args.limits, folder, names)
             sample_data = load_sample_cells(sizes, folder, seeds)
         else:
             started = time.monotonic()
-            labels, rows = run(sizes, names, Path(args.runs) / "corners", args.workers)
+            labels, rows = run(sizes, names, Path(args.runs) / "corners", args.workers, limits=args.limits)
             timing["corners"] = time.monotonic() - started
             started = time.monotonic()
             sample_labels, sample_rows = run(sizes, [MISMATCH_CORNER], Path(args.runs) / "mismatch", args.workers,
-                                             seeds)
+                                             seeds, args.limits)
             timing["samples"] = time.monotonic() - started
             data = assemble(*[dicts(found, columns) for found, columns in
                               zip(rows, (DESCRIBING_COLUMNS, CELLS_COLUMNS, CAPACITANCE_COLUMNS))], labels)
@@ -583,8 +592,6 @@ def main(argv=None):
             print(f"{len(names)} corners in {timing['corners']:.0f} s, {len(seeds)} samples in "
                   f"{timing['samples']:.0f} s, cells' tables written")
 
-        found_cases, terms = cases(sizes, names, Path(args.analysis))
-        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis))[0].values()
         by_corner = {name: shifts(data, name, found_cases[name]) for name in names}
         offset, spread = compression.offset_and_spread(
             {name: [case["pct"] for case in found] for name, found in by_corner.items()})

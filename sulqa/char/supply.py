@@ -51,15 +51,16 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/run/char/supply")
     parser.add_argument("--sizes", default=str(design.DEFAULT))
     parser.add_argument("--tables", default=str(FOLDER))
+    parser.add_argument("--limits", default=str(corners.LIMITS))
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
-        every = corners.load()
+        every = corners.load(args.limits)
         names = args.corners or list(every)
         sizes = design.load(args.sizes)
         found = spice.sweep("bias_supply.sp.j2", names, args.runs, list(FIGURES), context=context(sizes),
-                            workers=args.workers)
+                            workers=args.workers, limits=args.limits)
         rows = {name: judge(name, every[name]["vdd"], found[name]) for name in names}
         folder = Path(args.tables)
         folder.mkdir(parents=True, exist_ok=True)

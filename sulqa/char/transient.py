@@ -357,12 +357,13 @@ def device_count(deck):
 # runs
 
 class Bench:
-    def __init__(self, sizes, corner, figures, mims, runs):
+    def __init__(self, sizes, corner, figures, mims, runs, limits=corners.LIMITS):
         self.sizes = sizes
         self.corner = corner
         self.figures = figures
         self.mims = mims
         self.runs = Path(runs)
+        self.limits = limits
         self.library = cells.library(sizes)
 
     def context(self, code, **extra):
@@ -381,7 +382,7 @@ class Bench:
         sweep = {"points": points, "start": f"{start:.9e}", "stop": f"{stop:.9e}"}
         context = self.context(code, sweep=sweep, response="response.dat")
         return spice.sweep("char_loop_ac.sp.j2", [CORNER], self.runs / label, read, context=context,
-                           errors=(TransientError,))[CORNER]
+                           limits=self.limits, errors=(TransientError,))[CORNER]
 
     def damping(self, code, centre):
         low, high = centre * (1 - SPAN), centre * (1 + SPAN)
@@ -406,7 +407,7 @@ class Bench:
                                waveform="waveform.dat")
         began = time.monotonic()
         found = spice.sweep("char_loop_tran.sp.j2", [CORNER], self.runs / "tran", read, context=context,
-                            errors=(TransientError,))[CORNER]
+                            limits=self.limits, errors=(TransientError,))[CORNER]
         found["wall"] = time.monotonic() - began
         return found
 
@@ -418,12 +419,11 @@ class Bench:
                    "amplitude": IDEAL_AMPLITUDE, "step": f"{STEP:.3e}",
                    "stop": f"{stop:.9e}", "waveform": "waveform.dat"}
         return spice.sweep("char_loop_ideal.sp.j2", [CORNER], self.runs / "ideal", read, context=context,
-                           errors=(TransientError,))[CORNER]
+                           limits=self.limits, errors=(TransientError,))[CORNER]
 
 
-def load_tables(sizes, folder):
-    return model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder),
-                        stacks.load(sizes, folder))
+def load_tables(sizes, folder, limits=corners.LIMITS):
+    return model.load(sizes, limits, folder)
 
 
 def analysis_code(figures):
@@ -435,15 +435,15 @@ def analysis_code(figures):
     raise TransientError("the analysis has no oscillating Q code")
 
 
-def study(runs, folder, sizes_path, workers):
+def study(runs, folder, sizes_path, workers, limits=corners.LIMITS):
     runs = Path(runs)
     shutil.rmtree(runs, ignore_errors=True)
     sizes = design.load(sizes_path)
-    corner = corners.pick(corners.load(), [CORNER])[CORNER]
-    data = load_tables(sizes, folder)
+    corner = corners.pick(corners.load(limits), [CORNER])[CORNER]
+    data = load_tables(sizes, folder, limits)
     figures = model.corner_figures(data, sizes, CORNER)
-    cell_data = shift.load(sizes)
-    bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs)
+    cell_data = shift.load(sizes, limits)
+    bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs, limits)
     out = []
 
     def say(line=""):
@@ -541,6 +541,7 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(tables.FOLDER))
     parser.add_argument("--sizes", default=str(design.DEFAULT))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limits", default=str(corners.LIMITS))
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -548,7 +549,7 @@ def main(argv=None):
     try:
         if not 1 <= args.workers <= 2:
             raise TransientError(f"--workers {args.workers} must be 1 or 2")
-        passed, lines = study(args.runs, args.tables, args.sizes, args.workers)
+        passed, lines = study(args.runs, args.tables, args.sizes, args.workers, args.limits)
     except (TransientError, shift.ShiftError, compression.CompressionError, spice.SpiceError, corners.CornerError,
             design.SizingError, pdk.KitError, tables.TableError, model.ModelError, budgets.BudgetError,
             gmid.GmidError, stacks.StackError, cells.CellError, jinja2.TemplateError, OSError) as error:
