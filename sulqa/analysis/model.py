@@ -3,9 +3,10 @@
 import math
 from dataclasses import dataclass
 
-from sulqa import compression
+from sulqa import compression, corners
 from sulqa.cells import bias_supply
 from sulqa.analysis import budgets, gmid, stacks
+from sulqa.analysis import tables as table_files
 from sulqa.analysis.equations import BOLTZMANN as K, CHARGE as Q_E, ZERO_CELSIUS
 from sulqa.char import shift as cell_shift
 
@@ -39,9 +40,19 @@ class Tables:
     cells: object
 
 
-def load(sizes):
-    """Every generated table, each checked against the sizes it was made from."""
-    return Tables(gmid.load(sizes), compression.load(sizes), stacks.load(sizes), cell_shift.load(sizes))
+def device_tables(sizes, limits=corners.LIMITS, folder=None):
+    """The analysis's own tables: gm/ID, the pair study and the stacks."""
+    folder = table_files.FOLDER if folder is None else folder
+    return gmid.load(sizes, folder, limits), compression.load(sizes, limits, folder), stacks.load(sizes, folder, limits)
+
+
+def load(sizes, limits=corners.LIMITS, folder=None, cells=None):
+    """Every generated table, each checked against the sizes and the corners of limits it was made from.
+
+    cells, the cells' curves of sulqa.char.shift, is read from its committed tables unless given.
+    """
+    found = device_tables(sizes, limits, folder)
+    return Tables(*found, cell_shift.load(sizes, limits) if cells is None else cells)
 
 
 def device(tables, corner, kind, size, current):

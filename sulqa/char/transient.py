@@ -357,13 +357,14 @@ def device_count(deck):
 # runs
 
 class Bench:
-    def __init__(self, sizes, corner, figures, mims, runs, name=CORNER):
+    def __init__(self, sizes, corner, figures, mims, runs, limits=corners.LIMITS, name=CORNER):
         self.sizes = sizes
         self.corner = corner
         self.name = name
         self.figures = figures
         self.mims = mims
         self.runs = Path(runs)
+        self.limits = limits
         self.library = cells.library(sizes)
 
     def context(self, code, **extra):
@@ -382,7 +383,7 @@ class Bench:
         sweep = {"points": points, "start": f"{start:.9e}", "stop": f"{stop:.9e}"}
         context = self.context(code, sweep=sweep, response="response.dat")
         return spice.sweep("char_loop_ac.sp.j2", [self.name], self.runs / label, read, context=context,
-                           errors=(TransientError,))[self.name]
+                           limits=self.limits, errors=(TransientError,))[self.name]
 
     def damping(self, code, centre):
         low, high = centre * (1 - SPAN), centre * (1 + SPAN)
@@ -407,7 +408,7 @@ class Bench:
                                waveform="waveform.dat")
         began = time.monotonic()
         found = spice.sweep("char_loop_tran.sp.j2", [self.name], self.runs / "tran", read, context=context,
-                            errors=(TransientError,))[self.name]
+                            limits=self.limits, errors=(TransientError,))[self.name]
         found["wall"] = time.monotonic() - began
         return found
 
@@ -419,27 +420,26 @@ class Bench:
                    "amplitude": IDEAL_AMPLITUDE, "step": f"{STEP:.3e}",
                    "stop": f"{stop:.9e}", "waveform": "waveform.dat"}
         return spice.sweep("char_loop_ideal.sp.j2", [self.name], self.runs / "ideal", read, context=context,
-                           errors=(TransientError,))[self.name]
+                           limits=self.limits, errors=(TransientError,))[self.name]
 
 
-def load_tables(sizes, folder):
-    return model.Tables(gmid.load(sizes, folder), compression.load(sizes, folder=folder),
-                        stacks.load(sizes, folder), shift.load(sizes))
+def load_tables(sizes, folder, limits=corners.LIMITS):
+    return model.load(sizes, limits, folder)
 
 
-def loop_f0(sizes, name, runs, folder=tables.FOLDER):
+def loop_f0(sizes, name, runs, folder=tables.FOLDER, limits=corners.LIMITS):
     """The cells' loop against the hand analysis in f0, at the analysis's Q = 20 code and F code 0.
 
     The loop holds the real transconductors, Q units, base, bias and
     common-mode feedback, with the rest of each node (MIM, F bank, trim, load
     and wiring) as capacitors of the analysis's figures.
     """
-    data = load_tables(sizes, folder)
+    data = load_tables(sizes, folder, limits)
     figures = model.corner_figures(data, sizes, name)
     code = budgets.q20_code(figures)
     c_bp, c_lp = node_totals(figures, code)
     expected = budgets.node_f0(figures["gm_w"], figures["gm_w"], c_bp, c_lp)
-    bench = Bench(sizes, None, figures, gmid.mim(data.devices), runs, name)
+    bench = Bench(sizes, None, figures, gmid.mim(data.devices), runs, limits, name)
     scan = bench.ac(code, *SCAN, "scan")
     found = bench.damping(code, peak(scan["frequency"], scan["response"]))
     return {"code": code, "analysis": expected, "loop": found["f0"], "error": found["f0"] / expected - 1,
@@ -455,15 +455,15 @@ def analysis_code(figures):
     raise TransientError("the analysis has no oscillating Q code")
 
 
-def study(runs, folder, sizes_path, workers):
+def study(runs, folder, sizes_path, workers, limits=corners.LIMITS):
     runs = Path(runs)
     shutil.rmtree(runs, ignore_errors=True)
     sizes = design.load(sizes_path)
-    corner = corners.pick(corners.load(), [CORNER])[CORNER]
-    data = load_tables(sizes, folder)
+    corner = corners.pick(corners.load(limits), [CORNER])[CORNER]
+    data = load_tables(sizes, folder, limits)
     figures = model.corner_figures(data, sizes, CORNER)
-    cell_data = shift.load(sizes)
-    bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs)
+    cell_data = shift.load(sizes, limits)
+    bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs, limits)
     out = []
 
     def say(line=""):
@@ -561,6 +561,7 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(tables.FOLDER))
     parser.add_argument("--sizes", default=str(design.DEFAULT))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limits", default=str(corners.LIMITS))
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -568,7 +569,7 @@ def main(argv=None):
     try:
         if not 1 <= args.workers <= 2:
             raise TransientError(f"--workers {args.workers} must be 1 or 2")
-        passed, lines = study(args.runs, args.tables, args.sizes, args.workers)
+        passed, lines = study(args.runs, args.tables, args.sizes, args.workers, args.limits)
     except (TransientError, shift.ShiftError, compression.CompressionError, spice.SpiceError, corners.CornerError,
             design.SizingError, pdk.KitError, tables.TableError, model.ModelError, budgets.BudgetError,
             gmid.GmidError, stacks.StackError, cells.CellError, jinja2.TemplateError, OSError) as error:
