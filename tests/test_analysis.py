@@ -55,15 +55,28 @@ def test_the_design_doublet_ratio_is_the_chosen_one(result):
 
 @pytest.mark.parametrize("part", ["integrator", "loss"])
 def test_doublet_gm_from_device_tables_against_its_dc_transfer(result, part):
-    """The doublet formula on table devices against the whole cell's swept gm.
+    """The doublet formula on table devices against the ideal-tail doublet's swept gm.
 
     The tables hold the source at VSS, which reads 1 to 4 % low.
     """
     evaluated, _ = result
     for name, row in evaluated["rows"].items():
         figures = row["parts"][part]
-        assert figures["gm_table"] == pytest.approx(figures["gm"], rel=0.05), name
-        assert figures["gm_table"] < figures["gm"], name
+        assert figures["gm_table"] == pytest.approx(figures["gm_pairs"], rel=0.05), name
+        assert figures["gm_table"] < figures["gm_pairs"], name
+
+
+@pytest.mark.parametrize("part", ["integrator", "loss"])
+def test_ideal_tail_doublet_against_the_cell(result, part):
+    """The ideal-tail doublet of the pair study against the cell with its own bias and feedback, which sets gm.
+
+    The cell's gm runs 2 to 5 % higher, its tail mirror's ratio taken into both.
+    """
+    evaluated, _ = result
+    for name, row in evaluated["rows"].items():
+        figures = row["parts"][part]
+        assert figures["gm_pairs"] == pytest.approx(figures["gm"], rel=0.06), name
+        assert figures["gm_pairs"] < figures["gm"], name
 
 
 @pytest.mark.parametrize("cell", ["qunit", "qbase", "trim"])
