@@ -13,9 +13,10 @@ endif
 # signoff and the studies read build/ made from design/biquad.toml. Passing
 # BUILD or SIZES through to them would also reach signoff's own fault builds
 # by way of MAKEFLAGS, so they are refused here.
-ifneq ($(filter test signoff loadtime compression tables char-cells,$(MAKECMDGOALS)),)
+DEFAULT_ONLY = test signoff loadtime compression tables char-cells char-transient
+ifneq ($(filter $(DEFAULT_ONLY),$(MAKECMDGOALS)),)
 ifneq ($(BUILD) $(SIZES),build design/biquad.toml)
-$(error $(filter test signoff loadtime compression tables char-cells,$(MAKECMDGOALS)) work from design/biquad.toml into build/ and the committed tables, so run them without BUILD or SIZES)
+$(error $(filter $(DEFAULT_ONLY),$(MAKECMDGOALS)) work from design/biquad.toml into build/ and the committed tables, so run them without BUILD or SIZES)
 endif
 endif
 

@@ -555,16 +555,18 @@ def main(argv=None):
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners) if args.corners else every
         sizes = design.load(args.sizes)
+        folder = tables.destination(args.tables)
         cells, loads = cell_lists(sizes)
         names = list(chosen)
         found = measure(names, cells, loads, args.runs, workers=args.workers, limits=args.limits)
         results = [found[name] for name in names]
         describing_rows, capacitance_rows = table_rows(names, cells, loads, results)
         describing_depends, capacitance_depends = depends(sizes, names)
-        folder = Path(args.tables)
         folder.mkdir(parents=True, exist_ok=True)
-        tables.write(folder / DESCRIBING, GENERATOR, describing_depends, DESCRIBING_COLUMNS, describing_rows)
-        tables.write(folder / CAPACITANCE, GENERATOR, capacitance_depends, CAPACITANCE_COLUMNS, capacitance_rows)
+        tables.write_all([
+            (folder / DESCRIBING, GENERATOR, describing_depends, DESCRIBING_COLUMNS, describing_rows),
+            (folder / CAPACITANCE, GENERATOR, capacitance_depends, CAPACITANCE_COLUMNS, capacitance_rows),
+        ])
     except (CompressionError, spice.SpiceError, corners.CornerError, design.SizingError, pdk.KitError,
             tables.TableError, OSError) as error:
         print(f"compression: {error}", file=sys.stderr)

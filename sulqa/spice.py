@@ -26,9 +26,28 @@ ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
 # seed SEED_STEP k
 SEED_STEP = 1000003
 
+# Every run folder gets this file when a run makes it, and a folder is only
+# emptied if it holds one, so a --runs that names some other folder loses nothing.
+MARK = ".sulqa-run"
+
 
 class SpiceError(RuntimeError):
     pass
+
+
+def fresh(folder):
+    """An empty run folder: made, or emptied if a run made it; a folder with other files in it fails."""
+    folder = Path(folder)
+    if folder.is_symlink() or (folder.exists() and not folder.is_dir()):
+        raise SpiceError(f"{folder} is not a plain folder, so it is not used as a run folder")
+    if folder.exists() and any(folder.iterdir()):
+        if not (folder / MARK).is_file():
+            raise SpiceError(f"{folder} holds files and no {MARK}, so it was not made by a run and nothing "
+                             f"in it is removed; remove it or name another run folder")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / MARK).write_text("run folder; the next run empties it\n")
+    return folder
 
 
 def models():
@@ -123,7 +142,7 @@ def each(job, items, workers=1):
 
 def sweep(template, names, runs, read, context=None, workers=1, limits=corner_list.LIMITS, timeout=None,
           errors=(), seeds=None):
-    """One deck a corner, each run in an emptied runs/<corner>/, read back as read(text, folder).
+    """One deck a corner, each run in a fresh runs/<corner>/ (see fresh), read back as read(text, folder).
 
     read is a list of figure names or a function of the log text and the run
     folder; context is a dict or a function of the corner name and its entry,
@@ -153,13 +172,13 @@ def sweep(template, names, runs, read, context=None, workers=1, limits=corner_li
         label = name if seed is None else f"{name}_mm{seed}"
         folder = Path(runs) / label
         try:
-            if folder.exists():
-                shutil.rmtree(folder)
             values = {"corner": name, "process": corner["process"], "temp": corner["temp"], "vdd": corner["vdd"]}
             if seed is not None:
                 values.update(process=f"{corner['process']}_mm", seed=SEED_STEP * seed)
             values.update(context(name, corner) if callable(context) else (context or {}))
-            text = run(render(template, **values), folder, stem, timeout)
+            deck = render(template, **values)
+            fresh(folder)
+            text = run(deck, folder, stem, timeout)
             if callable(read):
                 return read(text, folder)
             return figures(text, read, f"{folder / stem}.log")

@@ -413,12 +413,13 @@ def test_tables_of_other_sizes_fail(tmp_path, sizes):
 
 # command line
 
-def test_a_missing_sizing_file_fails_and_clears_the_tables(tmp_path, sizes):
+def test_a_missing_sizing_file_fails_and_keeps_the_tables(tmp_path, sizes):
     write_tables(tmp_path, sizes, corners.load())
+    before = {name: (tmp_path / name).read_bytes() for name in (char.OTA, char.HEADROOM, char.CMFB, char.CURRENTS)}
     code = char.main(["--sizes", str(tmp_path / "missing.toml"), "--tables", str(tmp_path),
                       "--runs", str(tmp_path / "runs"), "--corners", "tt_27"])
     assert code == 2
-    assert not any((tmp_path / name).exists() for name in (char.OTA, char.HEADROOM, char.CMFB, char.CURRENTS))
+    assert {name: (tmp_path / name).read_bytes() for name in before} == before
 
 
 def test_an_unknown_corner_fails(tmp_path):

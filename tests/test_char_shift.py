@@ -390,12 +390,13 @@ def test_the_deck_writes_a_seed_only_when_given(sizes):
     assert "seed" not in plain
 
 
-def test_the_command_refuses_bad_input_and_leaves_no_tables(tmp_path):
-    stale = tmp_path / shift.SHIFTS
-    stale.write_text("old\n")
+def test_the_command_refuses_bad_input_and_keeps_the_tables(tmp_path):
+    old = tmp_path / shift.SHIFTS
+    old.write_text("old\n")
     assert shift.main(["--corners", "nokit_27", "--tables", str(tmp_path)]) == 2
-    assert not stale.exists()
     assert shift.main(["--workers", "0", "--tables", str(tmp_path)]) == 2
+    assert [path.name for path in tmp_path.iterdir()] == [shift.SHIFTS]
+    assert old.read_text() == "old\n"
 
 
 def test_corner_shifts_are_read_back_and_checked(tmp_path, sizes, limits):

@@ -442,6 +442,7 @@ def test_stale_transfer_is_not_read(tmp_path, monkeypatch):
     cells, loads = compression.cell_lists(sizes)
     stale = tmp_path / "tt_27" / compression.TRANSFER
     stale.parent.mkdir()
+    (stale.parent / spice.MARK).write_text("")
     write_transfer(stale, cells, transfer_rows(cells, 50e-9))
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, timeout=None: "")
     with pytest.raises(spice.SpiceError, match=r"tt_27: pair_dc\.sp\.j2: cannot read .*transfer\.dat"):

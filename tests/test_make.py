@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,12 +12,12 @@ from sulqa.layout import cells
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def make(*args, env=None, timeout=300):
+def make(*args, env=None, timeout=300, directory=ROOT):
     # A make started inside `make test` passes its job server down, and a
     # nested make must not pick it up.
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     environment.update(env or {})
-    return subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", f"PYTHON={sys.executable}", *args],
+    return subprocess.run(["make", "-C", str(directory), "--no-print-directory", f"PYTHON={sys.executable}", *args],
                           env=environment, capture_output=True, text=True, timeout=timeout)
 
 
@@ -133,13 +134,28 @@ def test_layout_renders_the_netlists_too(tmp_path):
 
 # build folder and sizing file
 
-@pytest.mark.parametrize("target", ["signoff", "test", "loadtime", "compression", "tables", "char-cells"])
+@pytest.mark.parametrize("target", ["signoff", "test", "loadtime", "compression", "tables", "char-cells",
+                                    "char-transient"])
 @pytest.mark.parametrize("setting", ["BUILD=elsewhere", "SIZES=tests/cases/sizing.toml"])
 def test_readers_of_build_refuse_other_settings(target, setting):
     result = make("-n", target, setting)
     assert result.returncode != 0
     assert "without BUILD or SIZES" in result.stderr
     assert "signoff run" not in result.stdout
+
+
+def phony_targets():
+    line = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith(".PHONY:"))
+    return line.split(":", 1)[1].split()
+
+
+@pytest.mark.parametrize("target", sorted(set(phony_targets()) - {"clean", "clean-views"}))
+def test_every_target_takes_or_refuses_another_sizing_file(target):
+    result = make("-n", target, "SIZES=tests/cases/sizing.toml")
+    if result.returncode == 0:
+        assert "tests/cases/sizing.toml" in result.stdout, f"make {target} ignores SIZES"
+    else:
+        assert "without BUILD or SIZES" in result.stderr
 
 
 def test_build_from_the_environment_is_ignored():
@@ -170,3 +186,35 @@ def test_pdk_root_with_a_space(tmp_path):
     result = make("layout", f"BUILD={tmp_path / 'build'}", env={"PDK_ROOT": str(root)})
     assert result.returncode == 0, result.stdout + result.stderr
     assert all(path.stat().st_size > 0 for path in gds_files(tmp_path / "build"))
+
+
+# make's own status for the analysis
+
+def test_make_analysis_exits_2_and_names_the_status(tmp_path):
+    # a copy whose area limit no layout meets, so exactly one budget fails
+    copy = tmp_path / "clone"
+    for name in ("sulqa", "design", "signoff"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", copy)
+    budgets = copy / "sulqa" / "analysis" / "budgets.py"
+    text = budgets.read_text()
+    assert text.count('"area_um2": 50000.0,') == 1
+    budgets.write_text(text.replace('"area_um2": 50000.0,', '"area_um2": 1.0,'))
+
+    direct = subprocess.run([sys.executable, "-m", "sulqa.analysis"], cwd=copy, capture_output=True, text=True,
+                            timeout=300)
+    assert direct.returncode == 1, direct.stderr
+    assert "1 failed" in direct.stdout
+
+    failed = make("analysis", directory=copy)
+    assert failed.returncode == 2
+    assert failed.stderr.rstrip().endswith("analysis] Error 1")
+
+    refused = make("analysis", f"SIZES={tmp_path / 'missing.toml'}")
+    assert refused.returncode == 2
+    assert refused.stderr.rstrip().endswith("analysis] Error 2")
+
+    readme = " ".join((ROOT / "README.md").read_text().split())
+    assert "`python3 -m sulqa.analysis` exits 1 if a budget fails and 2 if an input is missing or garbled" in readme
+    assert "`make analysis` exits 2 in both cases" in readme
+    assert "`analysis] Error 1` for a failed budget, `analysis] Error 2` for a bad input" in readme

@@ -12,11 +12,24 @@ def fresh_machine_commands():
     return [line.strip().split("  #")[0].strip() for line in section.splitlines() if line.startswith("    ")]
 
 
+def requirement_files(command):
+    words = command.split()
+    return [words[index + 1] for index, word in enumerate(words[:-1]) if word == "-r"]
+
+
 def test_fresh_machine_installs_what_ci_installs():
     installs = [command for command in fresh_machine_commands() if "pip install" in command]
-    assert installs, "the README gives no pip install command"
-    for command in installs:
-        assert command.split("pip install", 1)[1].split()[-1] in CI
+    assert len(installs) == 1, "the README gives no pip install command, or more than one"
+    ci = [line for line in CI.splitlines() if "pip install" in line and not line.lstrip().startswith("#")]
+    assert len(ci) == 1
+    assert requirement_files(installs[0]) == requirement_files(ci[0]) == ["requirements.txt", "requirements-test.txt"]
+    assert all((ROOT / name).is_file() for name in requirement_files(installs[0]))
+    assert "-e" not in installs[0].split()
+
+
+def test_fresh_machine_runs_make_then_make_test_after_the_install():
+    commands = fresh_machine_commands()
+    assert [command.split()[:2] for command in commands] == [["python3", "-m"], ["make"], ["make", "test"]]
 
 
 def test_fresh_machine_make_targets_exist():

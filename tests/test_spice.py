@@ -108,18 +108,58 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         echo(tmp_path, ["echo gain = 1"])
 
 
+def run_folder(path, *names):
+    path.mkdir(parents=True)
+    (path / spice.MARK).write_text("")
+    for name in names:
+        (path / name).write_text("old\n")
+    return path
+
+
 def test_failed_run_empties_the_folder_first(tmp_path):
-    stale = tmp_path / "tt_27" / "transfer.dat"
-    stale.parent.mkdir()
-    stale.write_text("old\n")
+    stale = run_folder(tmp_path / "tt_27", "transfer.dat") / "transfer.dat"
     with pytest.raises(SpiceError):
         echo(tmp_path, ["alter @vnone[dc] = 1"])
     assert not stale.exists()
     assert (tmp_path / "tt_27" / "spice_echo.log").is_file()
 
 
-def test_folder_that_cannot_be_emptied_fails(tmp_path, monkeypatch):
+def test_run_folder_is_marked(tmp_path):
+    echo(tmp_path, ["echo gain = 2"])
+    assert (tmp_path / "tt_27" / spice.MARK).is_file()
+
+
+def test_folder_not_made_by_a_run_is_kept(tmp_path):
+    own = tmp_path / "tt_27" / "notes.txt"
+    own.parent.mkdir()
+    own.write_text("keep\n")
+    with pytest.raises(SpiceError, match=f"tt_27: .*no {spice.MARK}"):
+        echo(tmp_path, ["echo gain = 2"])
+    assert sorted(path.name for path in own.parent.iterdir()) == ["notes.txt"]
+    assert own.read_text() == "keep\n"
+
+
+def test_empty_folder_is_taken(tmp_path):
     (tmp_path / "tt_27").mkdir()
+    assert echo(tmp_path, ["echo gain = 2"])["tt_27"]["gain"] == 2
+
+
+def test_file_in_place_of_the_folder_fails(tmp_path):
+    (tmp_path / "tt_27").write_text("keep\n")
+    with pytest.raises(SpiceError, match="not a plain folder"):
+        echo(tmp_path, ["echo gain = 1"])
+    assert (tmp_path / "tt_27").read_text() == "keep\n"
+
+
+def test_bad_deck_leaves_the_old_run(tmp_path):
+    stale = run_folder(tmp_path / "tt_27", "transfer.dat") / "transfer.dat"
+    with pytest.raises(SpiceError, match="spice_absent"):
+        spice.sweep("spice_absent.sp.j2", ["tt_27"], tmp_path, ["supply"])
+    assert stale.read_text() == "old\n"
+
+
+def test_folder_that_cannot_be_emptied_fails(tmp_path, monkeypatch):
+    run_folder(tmp_path / "tt_27", "transfer.dat")
 
     def refuses(path, *arguments, **options):
         raise PermissionError(13, "Permission denied", str(path))

@@ -183,17 +183,17 @@ def test_nokit_limits(sizes, tmp_path):
 
 # command line
 
-def stale_tables(folder):
-    folder.mkdir(exist_ok=True)
-    for name in (stacks.HEADROOM, stacks.QCELL):
-        (folder / name).write_text("left from an earlier run\n")
+OLD = "left from an earlier run\n"
 
 
 def run_cli(tmp_path, *arguments):
+    """Exit code, and the tables of the out folder that are no longer the old ones."""
     out = tmp_path / "out"
-    stale_tables(out)
+    out.mkdir(exist_ok=True)
+    for name in (stacks.HEADROOM, stacks.QCELL):
+        (out / name).write_text(OLD)
     code = stacks.main(["--out", str(out), "--runs", str(tmp_path / "runs"), *arguments])
-    return code, sorted(path.name for path in out.iterdir())
+    return code, sorted(path.name for path in out.iterdir() if path.read_text() != OLD)
 
 
 def test_cli_unknown_corner(tmp_path):

@@ -233,10 +233,8 @@ def capacitance(figures, name, where):
 # runs
 
 def run_corner(name, corner, sizes, runs, models):
-    folder = Path(runs) / name
+    folder = spice.fresh(Path(runs) / name)
     devices = sweep_devices(sizes)
-    for device in devices:
-        (folder / device["file"]).unlink(missing_ok=True)
     started = time.monotonic()
 
     spice.run(render_sweep(name, corner, devices, models), folder, "gmid")
@@ -259,7 +257,7 @@ def run_corner(name, corner, sizes, runs, models):
 
 
 def run_mim(name, corner, sizes, runs, models):
-    text = spice.run(render_mim(name, corner, sizes["mim"], models), Path(runs) / "mim", "mim")
+    text = spice.run(render_mim(name, corner, sizes["mim"], models), spice.fresh(Path(runs) / "mim"), "mim")
     where = f"MIM run at {name}"
     names = [f"{kind}_{part}" for part in ("bp", "lp") for kind in ("c_f", "c_bottom")]
     found = spice.figures(text, names, where)
@@ -304,14 +302,14 @@ def generate(sizes, every, selected, runs, workers, out):
 
     # every corner is in, so the tables can go out
     out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for model in MODELS:
-        tables.write(out / FILES[model], GENERATOR, depends(model, sizes, selected), GMID_COLUMNS,
-                     gmid_rows(model, selected, sizes, results))
+    written = [(out / FILES[model], GENERATOR, depends(model, sizes, selected), GMID_COLUMNS,
+                gmid_rows(model, selected, sizes, results)) for model in MODELS]
     rows = [[name, state, number(results[name][1][state])] for name in selected for state in STATES]
-    tables.write(out / FILES["moscap"], GENERATOR, depends("moscap", sizes, selected), MOSCAP_COLUMNS, rows)
+    written.append((out / FILES["moscap"], GENERATOR, depends("moscap", sizes, selected), MOSCAP_COLUMNS, rows))
     rows = [[part, number(mim_result[part]["c_f"]), number(mim_result[part]["c_bottom"])] for part in ("bp", "lp")]
-    tables.write(out / FILES["mim"], GENERATOR, depends("mim", sizes, mim_at), MIM_COLUMNS, rows)
+    written.append((out / FILES["mim"], GENERATOR, depends("mim", sizes, mim_at), MIM_COLUMNS, rows))
+    out.mkdir(parents=True, exist_ok=True)
+    tables.write_all(written)
 
 
 # reader
@@ -471,6 +469,7 @@ def main(argv=None):
         sizes = design.load(args.sizes)
         every = corners.load(args.limits)
         selected = corners.pick(every, args.corners) if args.corners else every
+        tables.destination(args.out)
         started = time.monotonic()
         generate(sizes, every, selected, args.runs, args.workers, args.out)
     except (design.SizingError, corners.CornerError, pdk.KitError, spice.SpiceError, GmidError, TableError,

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from sulqa import compression, corners, design, netlist, outputs, pdk, spice
+from sulqa import compression, corners, design, netlist, pdk, spice
 from sulqa.analysis import tables
 from sulqa.analysis.tables import TableError
 
@@ -196,7 +196,7 @@ def loop_row(sizes, name, corner, folder, gm_w):
 
 
 def run_corner(sizes, name, corner, models, runs, gm_w):
-    folder = Path(runs) / name
+    folder = spice.fresh(Path(runs) / name)
     text = spice.run(headroom_deck(sizes, name, corner, models), folder, "stacks_op")
     headroom = headroom_rows(text, sizes, name, f"{folder}/stacks_op.log")
     text = spice.run(qcell_deck(sizes, name, corner, models), folder, "qunit_cap")
@@ -232,23 +232,21 @@ def main(argv=None):
     paths = [out / HEADROOM, out / QCELL, out / LOOP]
     start = time.monotonic()
     try:
-        outputs.clear(out, paths)
         if args.workers < 1:
             raise StackError(f"--workers must be at least 1, not {args.workers}")
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners or list(every))
         sizes = design.load(args.sizes)
+        tables.destination(out)
         stack_rows, cell_rows, loop_rows = generate(sizes, chosen, args.runs, args.workers)
         out.mkdir(parents=True, exist_ok=True)
-        try:
-            tables.write(paths[0], GENERATOR, headroom_depends(sizes, chosen), HEADROOM_COLUMNS, stack_rows)
-            tables.write(paths[1], GENERATOR, qcell_depends(sizes, chosen), QCELL_COLUMNS, cell_rows)
-            tables.write(paths[2], GENERATOR, loop_depends(sizes, chosen), LOOP_COLUMNS, loop_rows)
-        except BaseException:
-            outputs.clear(out, paths)
-            raise
+        tables.write_all([
+            (paths[0], GENERATOR, headroom_depends(sizes, chosen), HEADROOM_COLUMNS, stack_rows),
+            (paths[1], GENERATOR, qcell_depends(sizes, chosen), QCELL_COLUMNS, cell_rows),
+            (paths[2], GENERATOR, loop_depends(sizes, chosen), LOOP_COLUMNS, loop_rows),
+        ])
     except (StackError, corners.CornerError, design.SizingError, spice.SpiceError, pdk.KitError,
-            TableError, compression.CompressionError, outputs.OutputError, jinja2.TemplateError, OSError) as error:
+            TableError, compression.CompressionError, jinja2.TemplateError, OSError) as error:
         print(f"stacks: {error}", file=sys.stderr)
         return 2
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from sulqa import cells, compression, corners, design, outputs, pdk, spice
+from sulqa import cells, compression, corners, design, pdk, spice
 from sulqa.analysis import budgets, gmid, model, stacks, tables
 from sulqa.analysis.tables import TableError
 
@@ -521,14 +521,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     started = time.monotonic()
-    folder = Path(args.tables)
     try:
-        outputs.clear(folder, paths(folder))
         if args.workers < 1:
             raise CharError(f"--workers must be at least 1, not {args.workers}")
         every = corners.load(args.limits)
         chosen = corners.pick(every, args.corners or list(every))
         sizes = design.load(args.sizes)
+        folder = tables.destination(args.tables)
         hand_gm, codes = hand(sizes, args.analysis, chosen)
         ota = ota_rows(run_otas(sizes, chosen, args.runs, args.workers))
         found = run_biquad(sizes, chosen, args.runs, args.workers, codes)
@@ -537,16 +536,12 @@ def main(argv=None):
         currents = current_rows(found, sizes)
         report = summary(chosen, ota, headroom, cmfb, currents, hand_gm, None)
         folder.mkdir(parents=True, exist_ok=True)
-        try:
-            made_from = depends(sizes, chosen)
-            for path, columns, rows in zip(paths(folder), (OTA_COLUMNS, HEADROOM_COLUMNS, CMFB_COLUMNS, CURRENTS_COLUMNS),
-                                           (ota, headroom, cmfb, currents)):
-                tables.write(path, GENERATOR, made_from, columns, rows)
-        except BaseException:
-            outputs.clear(folder, paths(folder))
-            raise
+        made_from = depends(sizes, chosen)
+        tables.write_all([(path, GENERATOR, made_from, columns, rows) for path, columns, rows in zip(
+            paths(folder), (OTA_COLUMNS, HEADROOM_COLUMNS, CMFB_COLUMNS, CURRENTS_COLUMNS),
+            (ota, headroom, cmfb, currents))])
     except (CharError, spice.SpiceError, corners.CornerError, design.SizingError, pdk.KitError, TableError,
-            cells.CellError, outputs.OutputError, model.ModelError, compression.CompressionError, stacks.StackError,
+            cells.CellError, model.ModelError, compression.CompressionError, stacks.StackError,
             budgets.BudgetError, jinja2.TemplateError, OSError) as error:
         print(f"cells: {error}", file=sys.stderr)
         return 2

@@ -503,9 +503,10 @@ def run(sizes, names, runs, workers, seeds=None):
     return labels, (describing, summary, capacitance)
 
 
-def write_cells(folder, made, files, rows):
-    for name, columns, found in zip(files, (DESCRIBING_COLUMNS, CELLS_COLUMNS, CAPACITANCE_COLUMNS), rows):
-        tables.write(Path(folder) / name, GENERATOR, made, columns, found)
+def cell_tables(folder, made, files, rows):
+    """The three cells' tables of one run, as entries for tables.write_all."""
+    return [(Path(folder) / name, GENERATOR, made, columns, found)
+            for name, columns, found in zip(files, (DESCRIBING_COLUMNS, CELLS_COLUMNS, CAPACITANCE_COLUMNS), rows)]
 
 
 def corner_report(names, data, found, offset, spread):
@@ -540,7 +541,6 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="read the cells' tables instead of running ngspice")
     args = parser.parse_args(argv)
 
-    folder = Path(args.tables)
     cell_files = (DESCRIBING, CELLS, CAPACITANCE, SAMPLE_DESCRIBING, SAMPLE_CELLS, SAMPLE_CAPACITANCE)
     timing = {}
     try:
@@ -549,21 +549,21 @@ def main(argv=None):
         if args.samples < 2:
             raise ShiftError(f"--samples {args.samples} must be at least 2")
 
-        # old tables go first, so a failed run leaves none that reads as current
-        for name in (SHIFTS, SAMPLE_SHIFTS) + (() if args.reuse else cell_files):
-            (folder / name).unlink(missing_ok=True)
-
         every = corners.load(args.limits)
         names = list(corners.pick(every, args.corners) if args.corners else every)
         corners.pick(every, [MISMATCH_CORNER])
         sizes = design.load(args.sizes)
+        folder = tables.destination(args.tables)
         seeds = list(range(1, args.samples + 1))
         made = depends(sizes, names)
         sample_made = depends(sizes, [MISMATCH_CORNER], seeds)
+        found_cases, terms = cases(sizes, names, Path(args.analysis))
+        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis))[0].values()
 
         if args.reuse:
             data = load(sizes, args.limits, folder, names)
             sample_data = load_sample_cells(sizes, folder, seeds)
+            written = []
         else:
             started = time.monotonic()
             labels, rows = run(sizes, names, Path(args.runs) / "corners", args.workers)
@@ -577,14 +577,11 @@ def main(argv=None):
             sample_data = assemble(*[dicts(found, columns) for found, columns in
                                      zip(sample_rows, (DESCRIBING_COLUMNS, CELLS_COLUMNS, CAPACITANCE_COLUMNS))],
                                    sample_labels)
-            folder.mkdir(parents=True, exist_ok=True)
-            write_cells(folder, made, cell_files[:3], rows)
-            write_cells(folder, sample_made, cell_files[3:], sample_rows)
+            written = cell_tables(folder, made, cell_files[:3], rows) + cell_tables(folder, sample_made,
+                                                                                  cell_files[3:], sample_rows)
             print(f"{len(names)} corners in {timing['corners']:.0f} s, {len(seeds)} samples in "
-                  f"{timing['samples']:.0f} s, cells' tables written")
+                  f"{timing['samples']:.0f} s")
 
-        found_cases, terms = cases(sizes, names, Path(args.analysis))
-        (nominal,) = cases(sizes, [MISMATCH_CORNER], Path(args.analysis))[0].values()
         by_corner = {name: shifts(data, name, found_cases[name]) for name in names}
         offset, spread = compression.offset_and_spread(
             {name: [case["pct"] for case in found] for name, found in by_corner.items()})
@@ -597,8 +594,11 @@ def main(argv=None):
         sample_shift_rows = [[seed, float(fraction), sample_centres[seed], case["amplitude"], case["gm_pct"],
                               case["cap_pct"], case["pct"]]
                              for seed in seeds for fraction, case in zip(EXCESS, by_sample[seed])]
-        tables.write(folder / SHIFTS, GENERATOR, made, SHIFT_COLUMNS, shift_rows)
-        tables.write(folder / SAMPLE_SHIFTS, GENERATOR, sample_made, SAMPLE_COLUMNS, sample_shift_rows)
+        folder.mkdir(parents=True, exist_ok=True)
+        tables.write_all(written + [
+            (folder / SHIFTS, GENERATOR, made, SHIFT_COLUMNS, shift_rows),
+            (folder / SAMPLE_SHIFTS, GENERATOR, sample_made, SAMPLE_COLUMNS, sample_shift_rows),
+        ])
     except (ShiftError, compression.CompressionError, spice.SpiceError, corners.CornerError, design.SizingError,
             pdk.KitError, tables.TableError, jinja2.TemplateError, cells.CellError, OSError, ValueError) as error:
         print(f"shift: {error}", file=sys.stderr)

@@ -55,16 +55,18 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
+        if args.workers < 1:
+            raise SupplyError(f"--workers must be at least 1, not {args.workers}")
         every = corners.load()
-        names = args.corners or list(every)
+        names = list(corners.pick(every, args.corners or list(every)))
         sizes = design.load(args.sizes)
+        folder = tables.destination(args.tables)
         found = spice.sweep("bias_supply.sp.j2", names, args.runs, list(FIGURES), context=context(sizes),
                             workers=args.workers)
         rows = {name: judge(name, every[name]["vdd"], found[name]) for name in names}
-        folder = Path(args.tables)
         folder.mkdir(parents=True, exist_ok=True)
-        tables.write(folder / TABLE, GENERATOR, depends(sizes, names), COLUMNS,
-                     [[name, row["supply_ua"], row["divider_na"], row["vcm"]] for name, row in rows.items()])
+        tables.write_all([(folder / TABLE, GENERATOR, depends(sizes, names), COLUMNS,
+                           [[name, row["supply_ua"], row["divider_na"], row["vcm"]] for name, row in rows.items()])])
     except (SupplyError, spice.SpiceError, corners.CornerError, design.SizingError, cells.CellError, pdk.KitError,
             tables.TableError, jinja2.TemplateError, OSError) as error:
         print(f"supply: {error}", file=sys.stderr)

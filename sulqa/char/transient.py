@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import shutil
 import sys
 import time
 from pathlib import Path
@@ -436,13 +435,13 @@ def analysis_code(figures):
 
 
 def study(runs, folder, sizes_path, workers):
-    runs = Path(runs)
-    shutil.rmtree(runs, ignore_errors=True)
     sizes = design.load(sizes_path)
     corner = corners.pick(corners.load(), [CORNER])[CORNER]
     data = load_tables(sizes, folder)
     figures = model.corner_figures(data, sizes, CORNER)
     cell_data = shift.load(sizes)
+    # the inputs are all in, so the run folder can be emptied
+    runs = spice.fresh(runs)
     bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs)
     out = []
 

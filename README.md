@@ -6,19 +6,23 @@ One sizing file, `design/biquad.toml`, feeds both views of every cell. Jinja2 te
 
 ## On a fresh machine
 
-The clone needs the tools below on PATH and sky130A under `$PDK_ROOT`. The Python packages install from the clone, and then two commands build and test everything:
+The clone needs the tools below on PATH and sky130A under `$PDK_ROOT`. The Python packages that Sulqa and its tests use install from two requirement files, and then two commands build and test everything:
 
-    python3 -m pip install -e ".[test]"   # numpy, scipy, sympy, jinja2, matplotlib, klayout, pytest
+    python3 -m pip install -r requirements.txt -r requirements-test.txt
     make          # every netlist and layout, and the ring-continuity check
     make test     # the unit tests, then signoff run signoff/biquad.toml whole
 
-`make test` builds first, so it can be run alone, and `make -j4 test` works too (the unit tests and signoff then print side by side). The verdict is the last line signoff prints, and `make test` exits 0 on both SIGNOFF PASS and SIGNOFF OPEN, so read that line rather than the exit status. `.ci/run` does the same on a fresh machine: it installs make and rsync with apt-get, the Python packages with the pip command above, runs `make test` and prints `signoff/pending`.
+Sulqa itself is not installed. make, pytest and `python3 -m sulqa...` run from the clone's root, where Python finds the package. `requirements.txt` lists numpy, scipy, sympy, jinja2, matplotlib and klayout, and `requirements-test.txt` lists pytest, and setuptools and wheel for the test that builds the wheel. `pyproject.toml` takes its dependencies from these two files and packages every module under `sulqa/` with the committed tables. The templates, the sizing file and the limits stay in the clone, so the commands still run from the clone's root.
+
+`make test` builds first, so it can be run alone, and `make -j4 test` works too (the unit tests and signoff then print side by side). The verdict is the last line signoff prints, and `make test` exits 0 on both SIGNOFF PASS and SIGNOFF OPEN, so read that line rather than the exit status. `.ci/run` does the same on a fresh machine: it installs make and rsync with apt-get, the Python packages with the pip command above, runs `make test` and prints `signoff/pending`. It never installs Sulqa, so a CI run leaves no install that points at its clone.
 
 The lock check of `signoff run` (also `signoff lock` alone) compares the clone's locked files, `signoff/biquad.limits.toml` and the locked rows of `signoff/pending`, with `../shared/lock`. The project's `shared` folder must therefore sit beside the clone, in the folder that holds it, for the lock to be compared. Without it signoff prints `N/A lock there is no ../shared/lock, so nothing was compared`, and the run says nothing about the locked limits.
 
 `make netlist` first removes every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), and `make layout` runs it before drawing, so both views always come from one sizing file and a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make all BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `make signoff`, `make test`, `make tables` and the studies below read `build/` or write the committed tables from `design/biquad.toml`, so they refuse BUILD and SIZES (which would otherwise reach signoff's own fault builds through MAKEFLAGS). BUILD is never taken from the environment.
 
-The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. It exits 1 if a budget fails and 2 if an input is missing or garbled. It reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (7.5 minutes on two cores with the default two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
+The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. `python3 -m sulqa.analysis` exits 1 if a budget fails and 2 if an input is missing or garbled. make cannot pass that status on, so `make analysis` exits 2 in both cases, and the analysis's own status is the number that ends make's last line (`analysis] Error 1` for a failed budget, `analysis] Error 2` for a bad input). The analysis reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (7.5 minutes on two cores with the default two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
+
+Every generator of committed tables checks its options and reads its inputs before it changes any file. It writes its tables under temporary names and moves them into place only when the run has completed, so a run that exits 2 leaves the old tables as they were. A run that exits 1 on a missed limit has completed, and its tables are current. The ngspice runs go to folders under `build/run/`, and each holds a `.sulqa-run` file from the moment a run makes it. A run empties only such a folder, and only once its inputs are read, so a `--runs` that names a folder with other files in it fails with exit 2 and nothing in it is removed.
 
 `make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
 
