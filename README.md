@@ -45,6 +45,7 @@ Only a run of `signoff run signoff/biquad.toml` whose last line is `SIGNOFF PASS
 | path | contents |
 | --- | --- |
 | `design/biquad.toml` | the sizes of every cell |
+| `requirements.txt`, `requirements-test.txt` | the Python packages that Sulqa uses, and those its tests add |
 | `templates/` | schematic netlists, one cell a file, and the testbench decks |
 | `sulqa/layout/` | the Magic Tcl writer, the primitives `device`, `xcpair` and `guard_ring`, and the cells |
 | `sulqa/checks/` | our own layout checks (guard-ring continuity) |
