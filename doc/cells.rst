@@ -136,7 +136,7 @@ gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis t
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
 
-The loops are run on the whole biquad at DC: every transconductor with gm_w2 and gm_q crossed onto BP, the base cell, all 31 Q units, 127 F units per node, the two cap_mim_m3_1 plates of each node, 20 fF per net and both cmfb cells. Units in one state are alike, so each state is one instance multiplied by its count. Four cases are run at every corner, with the Q bank off or at the hand analysis's Q = 20 code and the F bank at code 0 or 127. A Q bank with every unit on is not a case, because the filter then oscillates and its DC point latches. Each control line is broken between the cmfb's diode and the load gates, and a voltage run and a current run give Middlebrook's double-injection loop gain, so the break leaves the DC point as it is. The limits are our own: the common mode of each node within 50 mV of 0.9 V and a phase margin of at least 60 degrees.
+The loops are run on the whole biquad at DC: every transconductor with gm_w2 and gm_q crossed onto BP, the base cell, all 31 Q units, 127 F units per node, the two cap_mim_m3_1 plates of each node, 20 fF per net and both cmfb cells. Units in one state are alike, so each state is one instance multiplied by its count. Four cases are run at every corner, with the Q bank off or at the hand analysis's Q = 20 code and the F bank at code 0 or 127. A Q bank with every unit on is not a case, because the filter then oscillates and its DC point latches. Each control line is broken between the cmfb's diode and the load gates, and a voltage run and a current run give Middlebrook's double-injection loop gain, so the break leaves the DC point as it is. Every run sets a nodeset on both nets of BP and LP at half the supply, which is VCM, because without it ngspice reaches the loop's operating point only after gmin stepping or a transient op (5,125 iterations at tt and 27 C with the bank off and F code 0, 56 with the nodeset). The limits are our own: the common mode of each node within 50 mV of 0.9 V and a phase margin of at least 60 degrees.
 
 ====  ===================  ===============  ====================  ================
 node  common mode - 0.9 V  loop gain, DC    unity-gain frequency  phase margin
@@ -179,7 +179,7 @@ The pair-level estimate of "Oscillation frequency and integrator compression" us
 
 with d(A) = 1 - N(A)/N(0) of each cell and s = gm_q/gm_w. The loop then counts low by the mean drop of gm_w1 and gm_w2 at A, plus the rise of each node's effective gate capacitance (gm_w1 and gm_q on BP, gm_w2 on LP). Loss, share, base, unit and the node capacitances at the landing code come from the hand analysis at each corner.
 
-The deck (``templates/char_transfer.sp.j2``) drives each transconductor's inputs at 0.9 V plus and minus Vid/2 and ties its outputs through 0 V ammeters to one node. It first solves the op point with that node free, then holds it at the common mode that the cell's own cmfb found, because Newton fails at the sweep points while the node floats on the feedback loop. The Q cells are driven across their outputs about gm_q's common mode. A DC sweep of Vid from -0.3 to 0.3 V in 0.5 mV steps gives every transfer, and AC runs at 10.7 MHz at Vid from -80 to 80 mV give the input capacitance per side. Each integrator is taken about its own balance point. gm_q, the unit and the base are taken about gm_w1's, because the loop holds BP there at DC. A run in which ngspice had to fall back to source stepping or a transient op at any point is refused, because such a point can sit off the curve (it moved one mismatch sample's curve by 3 % at one point before the deck allowed more Newton steps a point).
+The deck (``templates/char_transfer.sp.j2``) drives each transconductor's inputs at 0.9 V plus and minus Vid/2 and ties its outputs through 0 V ammeters to one node. It first solves the op point with that node free, then holds it at the common mode that the cell's own cmfb found, because Newton fails at the sweep points while the node floats on the feedback loop. The Q cells are driven across their outputs about gm_q's common mode. A DC sweep of Vid from -0.3 to 0.3 V in 0.5 mV steps gives every transfer, and AC runs at 10.7 MHz at Vid from -80 to 80 mV give the input capacitance per side. Each integrator is taken about its own balance point. gm_q, the unit and the base are taken about gm_w1's, because the loop holds BP there at DC. A run in which ngspice had to fall back to source stepping or a transient op at any point is refused, as every run of ``sulqa.spice`` is, because such a point can sit off the curve (it moved one mismatch sample's curve by 3 % at one point before the deck allowed more Newton steps a point).
 
 ==========  ================  =================
 corner      shift, 0.1 to 1   spread about the
@@ -215,7 +215,7 @@ Three simplifications are left in the estimate. One Q unit stands for every unit
 Counted transient
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 15.6 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point, and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
+``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 15.6 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The AC runs set the same nodeset on BP and LP as the common-mode runs. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point (which needs no nodeset), and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
 
 ==================================  ===============
 figure                              value

@@ -113,5 +113,15 @@ def library(sizes):
     return "\n".join(parts)
 
 
+def loop_nodeset(vdd):
+    """BP and LP, both nets of each, at VCM (half the supply), where their cmfb holds them.
+
+    Without it ngspice reaches the loop's operating point only after gmin
+    stepping, source stepping or a transient op (2,600 to 5,100 iterations at
+    tt_27), and with it Newton converges in 56.
+    """
+    return {net: vdd / 2 for net in ("bpp", "bpn", "lpp", "lpn")}
+
+
 def load(path=design.DEFAULT):
     return library(design.load(path))

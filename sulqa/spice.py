@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+from collections.abc import Mapping
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +20,16 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 # ngspice writes errors unbuffered and the rest of the log in blocks, so an error can
 # start in the middle of a printed line (value167 = 1.67Error: no such device).
 ERROR = re.compile(r"^\s*error|error:", re.IGNORECASE)
+# An operating point (an op, a dc sweep point, the op before ac or tran) that
+# ngspice reached only by source stepping or a transient op fails the run. A
+# transient op returns wherever its ramp stopped (a current into a lone
+# capacitor gives 10 V), and on the biquad's loop either means a missing
+# nodeset. Gmin stepping ends with a Newton solve of the unchanged circuit and
+# is accepted.
+FALLBACK = re.compile(r"starting source stepping|source stepping failed|transient op started", re.IGNORECASE)
+# a nodeset or .ic on a net the deck does not have, which ngspice ignores with a warning
+NO_NODE = re.compile(r"on non-existent node - (\S+)", re.IGNORECASE)
+NET = re.compile(r"\w[\w.]*")
 
 
 # ngspice's first random draw changes only slowly from one seed to the next
@@ -40,8 +51,39 @@ def render(template, **context):
     return netlist.environment().get_template(template).render(models=models(), **context)
 
 
-def run(deck, folder, name, timeout=None, init=INIT):
-    """Write deck to folder/name.sp and run it; the log text comes back."""
+def nodeset_lines(nodeset):
+    """A .nodeset line for each net of a mapping of net name to volts."""
+    if nodeset is None:
+        return []
+    if not isinstance(nodeset, Mapping):
+        raise SpiceError(f"nodeset must map net names to volts, not {nodeset!r}")
+    lines = []
+    for net, volts in nodeset.items():
+        if not isinstance(net, str) or not NET.fullmatch(net):
+            raise SpiceError(f"nodeset: {net!r} is not a net name")
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise SpiceError(f"nodeset: {net} = {volts!r} is not a finite number of volts")
+        lines.append(f".nodeset v({net})={volts:.12g}")
+    return lines
+
+
+def with_nodeset(deck, nodeset):
+    """deck with nodeset's lines after its title line."""
+    lines = nodeset_lines(nodeset)
+    if not lines:
+        return deck
+    title, _, rest = deck.partition("\n")
+    return "\n".join([title, *lines, rest])
+
+
+def run(deck, folder, name, timeout=None, init=INIT, nodeset=None):
+    """Write deck to folder/name.sp, with a .nodeset for each net of nodeset, and run it; the log text comes back.
+
+    SpiceError, naming the deck, comes of a run that ngspice fails or reports
+    an error in, that reaches an operating point only by source stepping or a
+    transient op, or whose .nodeset or .ic names a node the deck does not have.
+    """
+    deck = with_nodeset(deck, nodeset)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
@@ -63,6 +105,14 @@ def run(deck, folder, name, timeout=None, init=INIT):
     for line in text.splitlines():
         if ERROR.search(line):
             raise SpiceError(f"ngspice reported an error on {path}: {line.strip()}")
+    fallback = FALLBACK.search(text)
+    if fallback:
+        raise SpiceError(f"ngspice printed '{fallback.group(0)}' on {path}, so an operating point was not "
+                         f"reached by Newton or gmin stepping, see {log}")
+    missing = NO_NODE.search(text)
+    if missing:
+        raise SpiceError(f"{path} gives a .nodeset or .ic for node {missing.group(1).rstrip(',')}, "
+                         "which it does not have")
     return text
 
 
@@ -122,12 +172,14 @@ def each(job, items, workers=1):
 
 
 def sweep(template, names, runs, read, context=None, workers=1, limits=corner_list.LIMITS, timeout=None,
-          errors=(), seeds=None):
+          errors=(), seeds=None, nodeset=None):
     """One deck a corner, each run in an emptied runs/<corner>/, read back as read(text, folder).
 
     read is a list of figure names or a function of the log text and the run
     folder; context is a dict or a function of the corner name and its entry,
-    added to the corner's process, temp and vdd. With seeds, every corner runs
+    added to the corner's process, temp and vdd. nodeset is a mapping of net
+    to volts or a function of the corner name and its entry that gives one,
+    written into every deck as run does. With seeds, every corner runs
     once a seed on the kit's mismatch section (process_mm), with SEED_STEP times
     the seed passed to the template for its .option seed, in
     runs/<corner>_mm<seed>/, and the results are keyed by (corner, seed). A
@@ -159,7 +211,8 @@ def sweep(template, names, runs, read, context=None, workers=1, limits=corner_li
             if seed is not None:
                 values.update(process=f"{corner['process']}_mm", seed=SEED_STEP * seed)
             values.update(context(name, corner) if callable(context) else (context or {}))
-            text = run(render(template, **values), folder, stem, timeout)
+            nets = nodeset(name, corner) if callable(nodeset) else nodeset
+            text = run(with_nodeset(render(template, **values), nets), folder, stem, timeout)
             if callable(read):
                 return read(text, folder)
             return figures(text, read, f"{folder / stem}.log")

@@ -481,3 +481,23 @@ def test_biquad_fails_on_a_missing_device_figure(loops, library):
     text = biquad_log(probe_list, **{f"{probe_list[1]['name']}_vdsat": None})
     with pytest.raises(spice.SpiceError, match="no "):
         char.read_biquad(text, loops, char.case("off", 0, 1.8, 4), probe_list)
+
+
+# the biquad deck's nodeset
+
+def test_biquad_deck_sets_bp_and_lp_at_half_the_supply(tmp_path, sizes, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, timeout=None):
+        decks.append(deck)
+        raise spice.SpiceError("not run")
+
+    monkeypatch.setattr(spice, "run", run)
+    chosen = {"ss_m40": corners.load()["ss_m40"]}
+    with pytest.raises(spice.SpiceError, match="ss_m40: cmfb_loop.sp.j2: not run"):
+        char.run_biquad(sizes, chosen, tmp_path, 1, {"ss_m40": 10})
+    lines = decks[0].splitlines()
+    assert lines[0].startswith("* cmfb_loop:")
+    assert lines[1:5] == [f".nodeset v({net})=0.9" for net in ("bpp", "bpn", "lpp", "lpn")]
+    nets = {word.lower() for line in lines[5:] if line[:1] in "xX" for word in line.split()}
+    assert {"bpp", "bpn", "lpp", "lpn"} <= nets

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sulqa import compression, design, spice
+from sulqa import compression, design, netlist, spice
 from sulqa.analysis import tables
 from sulqa.char import shift
 from sulqa.char.shift import ShiftError
@@ -138,17 +139,14 @@ def test_a_short_transfer_fails(tmp_path):
         shift.read_run(run_folder(tmp_path, rows=600), tmp_path)
 
 
-@pytest.mark.parametrize("note", ["Warning: source stepping failed", "Note: Transient op started"])
-def test_a_sweep_point_that_fell_back_fails(tmp_path, note):
-    # the note can land inside a line of ngspice's progress output
-    text = run_folder(tmp_path) + f"\n Reference value : -6.00000e-03{note}\n"
-    with pytest.raises(shift.ShiftError, match="did not converge"):
-        shift.read_run(text, tmp_path)
-
-
-def test_gmin_stepping_that_succeeds_is_read(tmp_path):
-    text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + run_folder(tmp_path)
-    assert shift.read_run(text, tmp_path)["vcm"] == pytest.approx(0.9)
+def test_a_run_that_falls_back_fails_through_the_runner(tmp_path, monkeypatch, sizes):
+    # the shift's own sweep on a deck whose operating point only a transient op reaches
+    monkeypatch.setattr(netlist, "TEMPLATES", Path(__file__).parent / "cases")
+    monkeypatch.setattr(shift, "TEMPLATE", "spice_capacitor.sp.j2")
+    monkeypatch.setattr(shift, "context", lambda sizes: {})
+    with pytest.raises(spice.SpiceError, match=r"^tt_27: spice_capacitor\.sp\.j2: ngspice printed 'Starting source "
+                                               r"stepping'"):
+        shift.run(sizes, ["tt_27"], tmp_path, 1)
 
 
 def test_a_missing_transfer_fails(tmp_path):

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from sulqa import corners, design, spice
+from sulqa.analysis import gmid, model, tables
 from sulqa.char import transient
 from sulqa.char.transient import TransientError
 
@@ -245,3 +247,42 @@ def test_device_count():
 def test_device_count_of_an_unknown_cell():
     with pytest.raises(TransientError, match="neither"):
         transient.device_count("x1 a b nokit_pair")
+
+
+# the loop's decks
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    sizes = design.load()
+    data = transient.load_tables(sizes, tables.FOLDER)
+    figures = model.corner_figures(data, sizes, transient.CORNER)
+    corner = corners.load()[transient.CORNER]
+    return transient.Bench(sizes, corner, figures, gmid.mim(data.devices), tmp_path_factory.mktemp("runs"))
+
+
+@pytest.fixture
+def decks(monkeypatch):
+    found = {}
+
+    def run(deck, folder, name, timeout=None):
+        found[name] = deck
+        raise spice.SpiceError("not run")
+
+    monkeypatch.setattr(spice, "run", run)
+    return found
+
+
+def test_ac_deck_sets_bp_and_lp_at_half_the_supply(bench, decks):
+    with pytest.raises(spice.SpiceError, match="not run"):
+        bench.ac(10, 14e6, 17e6, 8, "scan")
+    lines = decks["char_loop_ac"].splitlines()
+    assert lines[1:5] == [f".nodeset v({net})=0.9" for net in ("bpp", "bpn", "lpp", "lpn")]
+
+
+def test_transient_deck_starts_from_its_initial_condition_alone(bench, decks):
+    start = {"bpp": "0.93", "bpn": "0.91", "lpp": "0.9", "lpn": "0.9"}
+    with pytest.raises(spice.SpiceError, match="not run"):
+        bench.transient(10, start, 1e-8)
+    deck = decks["char_loop_tran"]
+    assert ".nodeset" not in deck
+    assert ".ic v(bpp)=0.93 v(bpn)=0.91 v(lpp)=0.9 v(lpn)=0.9" in deck

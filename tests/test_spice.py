@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from sulqa.spice import SpiceError
 CASES = Path(__file__).parent / "cases"
 ECHO = "spice_echo.sp.j2"
 NFET = "spice_nfet.sp.j2"
+CAPACITOR = "spice_capacitor.sp.j2"
+SCHMITT = "spice_schmitt.sp.j2"
 
 
 class ReadError(Exception):
@@ -127,6 +130,94 @@ def test_folder_that_cannot_be_emptied_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.shutil, "rmtree", refuses)
     with pytest.raises(SpiceError, match="tt_27: .*Permission denied"):
         echo(tmp_path, ["echo gain = 1"])
+
+
+# operating points that ngspice did not reach by Newton or gmin stepping
+
+@pytest.mark.parametrize("analysis", ["op", "dc i1 0 1m 0.5m", "ac lin 1 1k 1k", "tran 1n 10n"])
+def test_lone_capacitor_fails_in_every_analysis(tmp_path, analysis):
+    with pytest.raises(SpiceError, match=r"^tt_27: spice_capacitor\.sp\.j2: ngspice printed 'Starting source "
+                                         r"stepping' on .*spice_capacitor\.sp, so an operating point was not reached"):
+        spice.sweep(CAPACITOR, ["tt_27"], tmp_path, ["x"], context={"analysis": analysis})
+
+
+def test_lone_capacitor_run_names_its_deck(tmp_path):
+    # ngspice's transient op gives x = 9999.95 here and no error
+    deck = spice.render(CAPACITOR)
+    with pytest.raises(SpiceError, match=r"on .*lone\.sp, so an operating point"):
+        spice.run(deck, tmp_path, "lone")
+    assert "x = 9.999950e+03" in (tmp_path / "lone.log").read_text()
+
+
+def schmitt(runs, stop, options="", **extra):
+    context = {"stop": stop, "options": options, "lines": extra.pop("lines", [])}
+    return spice.sweep(SCHMITT, ["tt_27"], runs, ["last"], context=context, **extra)["tt_27"]["last"]
+
+
+def test_sweep_short_of_the_threshold_needs_no_fallback(tmp_path):
+    assert schmitt(tmp_path, 0.5, "gminsteps=0 srcsteps=0", nodeset={"x": -1}) == pytest.approx(-0.999, abs=1e-3)
+    assert "stepping" not in (tmp_path / "tt_27" / "spice_schmitt.log").read_text()
+
+
+@pytest.mark.parametrize("options, note", [("gminsteps=0 srcsteps=0", "Transient op started"),
+                                           ("gminsteps=0", "Starting source stepping")])
+def test_sweep_point_past_the_threshold_that_falls_back_fails(tmp_path, options, note):
+    with pytest.raises(SpiceError, match=rf"tt_27: spice_schmitt\.sp\.j2: ngspice printed '{note}'"):
+        schmitt(tmp_path, 1.0, options, nodeset={"x": -1})
+
+
+def test_sweep_point_reached_by_gmin_stepping_is_read(tmp_path):
+    assert schmitt(tmp_path, 1.0, nodeset={"x": -1}) == pytest.approx(0.999, abs=1e-3)
+    assert "Dynamic gmin stepping completed" in (tmp_path / "tt_27" / "spice_schmitt.log").read_text()
+
+
+# nodeset
+
+def test_nodeset_lets_newton_reach_the_first_point(tmp_path):
+    with pytest.raises(SpiceError, match="Transient op started"):
+        schmitt(tmp_path / "without", 0.5, "gminsteps=0 srcsteps=0")
+    assert schmitt(tmp_path / "with", 0.5, "gminsteps=0 srcsteps=0", nodeset={"x": -1}) < 0
+
+
+def test_nodeset_of_each_corner_is_in_its_deck(tmp_path):
+    def nodeset(name, corner):
+        return {"vdd": corner["vdd"] / 2 + corner["temp"] / 1000}
+
+    spice.sweep(ECHO, ["tt_27", "ss_m40"], tmp_path, ["supply"], context={"lines": []}, nodeset=nodeset)
+    for name, line in (("tt_27", ".nodeset v(vdd)=0.927"), ("ss_m40", ".nodeset v(vdd)=0.86")):
+        deck = (tmp_path / name / "spice_echo.sp").read_text().splitlines()
+        assert deck[0].startswith(f"* spice_echo: a supply and printed lines only, corner {name}")
+        assert deck[1] == line
+
+
+def test_run_writes_the_nodeset_after_the_title(tmp_path):
+    deck = spice.render(SCHMITT, stop=0.5, options="gminsteps=0 srcsteps=0")
+    spice.run(deck, tmp_path, "schmitt", nodeset={"x": -1.0})
+    lines = (tmp_path / "schmitt.sp").read_text().splitlines()
+    assert lines[0] == deck.splitlines()[0] and lines[1] == ".nodeset v(x)=-1"
+    assert (tmp_path / "schmitt.sp").read_text().count(".nodeset") == 1
+
+
+@pytest.mark.parametrize("line", [".nodeset v(nonet)=1", ".ic v(nonet)=1"])
+def test_nodeset_or_ic_on_a_missing_net_fails(tmp_path, line):
+    with pytest.raises(SpiceError, match=r"spice_schmitt\.sp gives a \.nodeset or \.ic for node nonet"):
+        schmitt(tmp_path, 0.5, lines=[line])
+
+
+def test_nodeset_from_the_runner_on_a_missing_net_fails(tmp_path):
+    with pytest.raises(SpiceError, match="tt_27: .*for node bpp, which it does not have"):
+        schmitt(tmp_path, 0.5, nodeset={"x": -1, "bpp": 0.9})
+
+
+@pytest.mark.parametrize("nodeset", [{"x": math.nan}, {"x": math.inf}, {"x": "0.9"}, {"x": True}, {"x": None},
+                                     {"v(x)": 1}, {"a b": 1}, {"": 1}, {"x=1": 1}, {3: 1}, [("x", 1)], "x"])
+def test_garbled_nodeset_fails_before_any_run(tmp_path, nodeset):
+    with pytest.raises(SpiceError, match="nodeset"):
+        spice.run(spice.render(SCHMITT, stop=0.5), tmp_path / "run", "schmitt", nodeset=nodeset)
+    assert not (tmp_path / "run").exists()
+    with pytest.raises(SpiceError, match="^tt_27: .*nodeset"):
+        schmitt(tmp_path / "runs", 0.5, nodeset=nodeset)
+    assert not (tmp_path / "runs" / "tt_27" / "spice_schmitt.sp").exists()
 
 
 # figures

@@ -312,7 +312,8 @@ def run_biquad(sizes, chosen, runs, workers, codes):
 
         label = case(bank, code, 0.0, 0)["name"]
         found = spice.sweep("cmfb_loop.sp.j2", list(chosen), Path(runs) / "cmfb" / label, read,
-                            context=context, workers=workers, errors=(CharError,))
+                            context=context, workers=workers, errors=(CharError,),
+                            nodeset=lambda name, corner: cells.loop_nodeset(corner["vdd"]))
         for name, result in found.items():
             results[name][label] = result
     return results

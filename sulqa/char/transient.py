@@ -381,7 +381,7 @@ class Bench:
         sweep = {"points": points, "start": f"{start:.9e}", "stop": f"{stop:.9e}"}
         context = self.context(code, sweep=sweep, response="response.dat")
         return spice.sweep("char_loop_ac.sp.j2", [CORNER], self.runs / label, read, context=context,
-                           errors=(TransientError,))[CORNER]
+                           errors=(TransientError,), nodeset=cells.loop_nodeset(self.corner["vdd"]))[CORNER]
 
     def damping(self, code, centre):
         low, high = centre * (1 - SPAN), centre * (1 + SPAN)
