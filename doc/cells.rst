@@ -136,7 +136,7 @@ gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis t
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
 
-The loops are run on the whole biquad at DC: every transconductor with gm_w2 and gm_q crossed onto BP, the base cell, all 31 Q units, 127 F units per node, the two cap_mim_m3_1 plates of each node, 20 fF per net and both cmfb cells. Units in one state are alike, so each state is one instance multiplied by its count. Four cases are run at every corner, with the Q bank off or at the hand analysis's Q = 20 code and the F bank at code 0 or 127. A Q bank with every unit on is not a case, because the filter then oscillates and its DC point latches. Each control line is broken between the cmfb's diode and the load gates, and a voltage run and a current run give Middlebrook's double-injection loop gain, so the break leaves the DC point as it is. Every run sets a nodeset on both nets of BP and LP at half the supply, which is VCM, because without it ngspice reaches the loop's operating point only after gmin stepping or a transient op (5,125 iterations at tt and 27 C with the bank off and F code 0, 56 with the nodeset). The limits are our own: the common mode of each node within 50 mV of 0.9 V and a phase margin of at least 60 degrees.
+The loops are run on the whole biquad at DC: every transconductor with gm_w2 and gm_q crossed onto BP, the base cell, all 31 Q units, 127 F units per node, the two cap_mim_m3_1 plates of each node, 20 fF per net and both cmfb cells. Units in one state are alike, so each state is one instance multiplied by its count. Four cases are run at every corner, with the Q bank off or at the hand analysis's Q = 20 code and the F bank at code 0 or 127. A Q bank with every unit on is not a case, because the filter then oscillates and its DC point latches. Each control line is broken between the cmfb's diode and the load gates, and a voltage run and a current run give Middlebrook's double-injection loop gain, so the break leaves the DC point as it is. Every run sets a nodeset on both nets of BP and LP at half the supply, which is VCM, because without it ngspice reaches the loop's operating point only after gmin stepping or a transient op (5,125 iterations at tt and 27 C with the bank off and F code 0, 56 with the nodeset). At ff_125 Newton still fails from the nodeset and the point is reached by gmin stepping in about 500 iterations, which the runner accepts. The limits are our own: the common mode of each node within 50 mV of 0.9 V and a phase margin of at least 60 degrees.
 
 ====  ===================  ===============  ====================  ================
 node  common mode - 0.9 V  loop gain, DC    unity-gain frequency  phase margin

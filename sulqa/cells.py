@@ -116,9 +116,9 @@ def library(sizes):
 def loop_nodeset(vdd):
     """BP and LP, both nets of each, at VCM (half the supply), where their cmfb holds them.
 
-    Without it ngspice reaches the loop's operating point only after gmin
-    stepping, source stepping or a transient op (2,600 to 5,100 iterations at
-    tt_27), and with it Newton converges in 56.
+    Without it ngspice reaches the loop's operating point at tt_27 only after
+    gmin stepping, source stepping or a transient op (2,600 to 5,100
+    iterations), and with it by Newton in 56.
     """
     return {net: vdd / 2 for net in ("bpp", "bpn", "lpp", "lpn")}
 
