@@ -114,5 +114,15 @@ def library(sizes):
     return "\n".join(parts)
 
 
+def loop_nodeset(vdd):
+    """BP and LP, both nets of each, at VCM (half the supply), where their cmfb holds them.
+
+    Without it ngspice reaches the loop's operating point at tt_27 only after
+    gmin stepping, source stepping or a transient op (2,600 to 5,100
+    iterations), and with it by Newton in 56.
+    """
+    return {net: vdd / 2 for net in ("bpp", "bpn", "lpp", "lpn")}
+
+
 def load(path=design.DEFAULT):
     return library(design.load(path))

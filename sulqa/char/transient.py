@@ -382,7 +382,8 @@ class Bench:
         sweep = {"points": points, "start": f"{start:.9e}", "stop": f"{stop:.9e}"}
         context = self.context(code, sweep=sweep, response="response.dat")
         return spice.sweep("char_loop_ac.sp.j2", [self.name], self.runs / label, read, context=context,
-                           limits=self.limits, errors=(TransientError,))[self.name]
+                           limits=self.limits, errors=(TransientError,),
+                           nodeset=cells.loop_nodeset(self.corner["vdd"]))[self.name]
 
     def damping(self, code, centre):
         low, high = centre * (1 - SPAN), centre * (1 + SPAN)
@@ -438,7 +439,8 @@ def loop_f0(sizes, name, runs, folder=tables.FOLDER, limits=corners.LIMITS):
     code = budgets.q20_code(figures)
     c_bp, c_lp = node_totals(figures, code)
     expected = budgets.node_f0(figures["gm_w"], figures["gm_w"], c_bp, c_lp)
-    bench = Bench(sizes, None, figures, gmid.mim(data.devices), runs, limits, name)
+    corner = corners.pick(corners.load(limits), [name])[name]
+    bench = Bench(sizes, corner, figures, gmid.mim(data.devices), runs, limits, name)
     scan = bench.ac(code, *SCAN, "scan")
     found = bench.damping(code, peak(scan["frequency"], scan["response"]))
     return {"code": code, "analysis": expected, "loop": found["f0"], "error": found["f0"] / expected - 1,
