@@ -72,11 +72,13 @@ analysis:
 	$(PYTHON) -m sulqa.analysis --sizes $(SIZES)
 
 # The cells from their templates at the fifteen corners, and the counted shift
-# from them with 30 mismatch samples at tt; both write committed tables.
+# from them with 30 mismatch samples at tt; both write committed tables. The
+# shift's cell tables go first, because the hand analysis that picks the cells'
+# Q codes takes gm and input capacitance from them.
 char-cells:
 	$(PYTHON) -m sulqa.char.supply --workers $(WORKERS) --runs $(BUILD)/run/char/supply
-	$(PYTHON) -m sulqa.char.cells --workers $(WORKERS) --runs $(BUILD)/run/char/cells
 	$(PYTHON) -m sulqa.char.shift --workers $(WORKERS) --runs $(BUILD)/run/char/shift
+	$(PYTHON) -m sulqa.char.cells --workers $(WORKERS) --runs $(BUILD)/run/char/cells
 
 # one counted transient of the integrator loop at tt, against the estimate
 char-transient:
