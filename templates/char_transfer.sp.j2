@@ -3,12 +3,13 @@
 .temp {{ temp }}
 * More Newton steps a sweep point before ngspice falls back to stepping or a
 * transient op, whose point need not sit on the curve.
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl2=500
-* The Q unit has no dummies of its own in the array, and without their junctions
-* its tail and source nodes leave Newton stuck near zero drive at fs and -40 C. A
-* 1e13 ohm shunt on every node (0.1 pA at 1 V) holds them and moves the unit's
-* current by under 1e-4 of its own.
-.option rshunt=1e13
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl1=500 itl2=500
+* The Q unit has no dummies of its own in the array. Their junctions put ngspice's
+* gmin of 1e-12 S on the unit's tail and source nodes, and without it Newton
+* stalls there at some points of the sweep (near zero drive at fs and -40 C, at
+* -30 mV at ss and -40 C). The same 1e-12 S from every node to ground holds them,
+* and moves the unit's current by under 1e-4 of its own.
+.option rshunt=1e12
 {% if seed is defined %}
 .option seed={{ seed }}
 {% endif %}

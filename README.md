@@ -20,11 +20,11 @@ The lock check of `signoff run` (also `signoff lock` alone) compares the clone's
 
 `make netlist` first removes every file made from the sizing file (netlists, Tcl, `.mag`, GDS, ring lists and Magic logs), and `make layout` runs it before drawing, so both views always come from one sizing file and a build that fails leaves none of them for `make ringcheck` or `signoff run` to read as current. `make all BUILD=DIR SIZES=FILE` builds into another folder from another sizing file, which the tests use. `make signoff`, `make test`, `make tables` and the studies below read `build/` or write the committed tables from `design/biquad.toml`, so they refuse BUILD and SIZES (which would otherwise reach signoff's own fault builds through MAKEFLAGS). BUILD is never taken from the environment.
 
-The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. `python3 -m sulqa.analysis` exits 1 if a budget fails and 2 if an input is missing or garbled. make cannot pass that status on, so `make analysis` exits 2 in both cases, and the analysis's own status is the number that ends make's last line (`analysis] Error 1` for a failed budget, `analysis] Error 2` for a bad input). The analysis reads the sizing file and the tables in `sulqa/analysis/tables/`, which ngspice sweeps at the fifteen corners and which are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` sweeps them again (7.5 minutes on two cores with the default two workers; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
+The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every budget of the biquad at the fifteen corners: the loss window, the compression at one unit of excess, the capacitance and reach of the F codes, the F step, the landing budget term by term, the transition frequencies, the supply, the headroom at ss and -40 C, the trim range, the noise and an area estimate. `python3 -m sulqa.analysis` exits 1 if a budget fails and 2 if an input is missing or garbled. make cannot pass that status on, so `make analysis` exits 2 in both cases, and the analysis's own status is the number that ends make's last line (`analysis] Error 1` for a failed budget, `analysis] Error 2` for a bad input). The analysis reads the sizing file, the tables in `sulqa/analysis/tables/` and the cells' own transfer and input capacitance in `sulqa/char/tables/` (`char_describing.csv`, `char_cells.csv` and `char_cin.csv`), which set gm and the transconductors' input capacitance. ngspice sweeps all of them at the fifteen corners, and they are committed with their generators. A table made from other sizes is refused, so after a size change `make tables` and then `make char-cells` sweep them again (7.5 minutes on two cores with the default two workers for the first; `WORKERS=N` sets the count). doc/analysis.rst explains the analysis and its figures.
 
 Every generator of committed tables checks its options and reads its inputs before it changes any file. It writes its tables under temporary names and moves them into place only when the run has completed, so a run that exits 2 leaves the old tables as they were. A run that exits 1 on a missed limit has completed, and its tables are current. The ngspice runs go to folders under `build/run/`, and each holds a `.sulqa-run` file from the moment a run makes it. A run empties only such a folder, and only once its inputs are read, so a `--runs` that names a folder with other files in it fails with exit 2 and nothing in it is removed.
 
-`make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
+`make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. The cells are simulated as the arrays hold them, so a Q unit and the base carry no dummies of their own. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
 
 Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
 
