@@ -60,7 +60,7 @@ def evaluate(sizes, tables, names):
         cases = []
         for fraction in compression.EXCESS:
             cases.append(cell_shift.estimate(tables.cells, name, row["loss"], row["share"], fraction * row["unit"],
-                                             row["c_bp_land"], row["c_lp_land"], row["base"]))
+                                             row["c_bp_land"], row["c_lp_land"], row["g_lp"], row["base"]))
         row["shifts"] = cases
         shifts[name] = [case["pct"] / 100 for case in cases]
     offset, spread = compression.offset_and_spread(shifts)
