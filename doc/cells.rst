@@ -5,6 +5,8 @@ The biquad is built from the cells below, each a Jinja2 template in ``templates/
 
 Every template writes a device of several fingers as ``m`` devices of one finger's width, and puts a dummy finger at each end of a strip, shorted to its neighbour terminal (``templates/devices.j2``). Without ``ngbehavior=hsa`` ngspice would bin a device given with ``nf`` by its total width, so we never use ``nf``.
 
+The units of the banks and the base cell are the exception. In the arrays a ring of dummy units gives every unit the same neighbours, and a unit carries no dummies of its own, so the schematic of a unit that stands in an array has none either. ``sulqa.cells`` renders ``qunit``, ``funit`` and ``qbase`` that way for every simulation, and only the netlist of the drawn unit cell, which LVS compares with its layout, keeps the dummies. The difference is large. A one-finger device's dummy has all its terminals on the drain, so a drawn ``qunit`` carries four dummies on OUTP and OUTN and presents 2.63 fF per side when on and 2.37 fF when off at tt and 27 C, against 1.12 and 0.86 fF as the array holds it (``python3 -m sulqa.analysis.stacks``, run on 2026-12-21). The on-off step, which sets the f0 move per Q code, is 0.26 fF either way.
+
 qunit
 -----
 
@@ -60,7 +62,7 @@ CMC     input      gate of the controlled load fingers, from the node's cmfb
 Base cell
 ---------
 
-``qbase.sp.j2`` is the always-on cross-coupled pair that cancels most of gm_q. It is the Q unit without its switches: 46 fingers of the unit's pair, tail and source devices, so that it runs at 46 units of current from the same lines NB and PB as the Q bank and tracks the units over the corners. Its pins are VDD, VSS, OUTP, OUTN, NB and PB, as for ``qunit``.
+``qbase.sp.j2`` is the always-on cross-coupled pair that cancels most of gm_q. It is the Q unit without its switches: 47 fingers of the unit's pair, tail and source devices, so that it runs at 47 units of current from the same lines NB and PB as the Q bank and tracks the units over the corners. Its pins are VDD, VSS, OUTP, OUTN, NB and PB, as for ``qunit``.
 
 Common-mode feedback
 --------------------
@@ -126,12 +128,12 @@ Each part is measured by AC on one instance: the integrator on gm_w1, the loss o
 ==========  ================  ================  ===============  ==================
 part        gm at 1 kHz       gm over analysis  phase, 10.7 MHz  output conductance
 ==========  ================  ================  ===============  ==================
-integrator  65.9 to 91.8 uS   1.014 to 1.046    -0.56 to -0.90   610 to 836 nS
-loss        29.2 to 40.8 uS   1.014 to 1.046    -0.47 to -0.84   275 to 369 nS
+integrator  65.9 to 91.8 uS   1.000             -0.56 to -0.90   610 to 836 nS
+loss        29.2 to 40.8 uS   1.000             -0.47 to -0.84   275 to 369 nS
 input       3.26 to 4.76 uS   1.025 to 1.098    +1.30 to +2.13   90 to 151 nS
 ==========  ================  ================  ===============  ==================
 
-gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis takes gm from the pair tables with ideal tails times each tail mirror's ratio, and the cells come out 1.4 to 4.6 % above it for the doublets. The output conductance per side is the g_ds of the plan's loss formula, and the gate-drain zero shows as the phase at 10.7 MHz.
+gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis takes the doublets' gm from the cells' own DC transfer (``python3 -m sulqa.char.shift``, below), so the AC figure here agrees with it to 0.05 %. The ideal-tail doublets of the pair study read 2 to 4 % lower, and an earlier analysis that took gm from them put f0 1.6 % too low. gm_in is still taken from the pair tables, 2.5 to 9.8 % under the cell. The output conductance per side is the g_ds of the plan's loss formula, and the gate-drain zero shows as the phase at 10.7 MHz.
 
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
