@@ -177,38 +177,45 @@ The pair-level estimate of "Oscillation frequency and integrator compression" us
 
     e - b d_base(A) - (L + e - b) d_unit(A) + s d_loss(A) = 0
 
-with d(A) = 1 - N(A)/N(0) of each cell and s = gm_q/gm_w. The loop then counts low by the mean drop of gm_w1 and gm_w2 at A, plus the rise of each node's effective gate capacitance (gm_w1 and gm_q on BP, gm_w2 on LP). Loss, share, base, unit and the node capacitances at the landing code come from the hand analysis at each corner.
+with d(A) = 1 - N(A)/N(0) of each cell and s = gm_q/gm_w. Four things then move the counted frequency away from the small-signal f0:
 
-The deck (``templates/char_transfer.sp.j2``) drives each transconductor's inputs at 0.9 V plus and minus Vid/2 and ties its outputs through 0 V ammeters to one node. It first solves the op point with that node free, then holds it at the common mode that the cell's own cmfb found, because Newton fails at the sweep points while the node floats on the feedback loop. The Q cells are driven across their outputs about gm_q's common mode. A DC sweep of Vid from -0.3 to 0.3 V in 0.5 mV steps gives every transfer, and AC runs at 10.7 MHz at Vid from -80 to 80 mV give the input capacitance per side. Each integrator is taken about its own balance point. gm_q, the unit and the base are taken about gm_w1's, because the loop holds BP there at DC. A run in which ngspice had to fall back to source stepping or a transient op at any point is refused, because such a point can sit off the curve (it moved one mismatch sample's curve by 3 % at one point before the deck allowed more Newton steps a point).
+- the mean drop of gm_w1 and gm_w2, each at its own node's swing. LP swings by sqrt(gm_w1 C_BP / (gm_w2 C_LP)) times BP, 1.026 times in the counted transient below.
+- the rise of the doublets' effective gate capacitance, gm_w1 and gm_q on BP and gm_w2 on LP.
+- the fall of the Q cells' effective capacitance across BP. The base cell's and the units' curves are scaled by their share of the negative conductance, so the units count as (L + e - b) gm_w / gm_unit units.
+- the damping. The small-signal f0 belongs to the code's negative damping, but the limit cycle runs with none. BP's conductance has then risen by e, and against LP's own conductance g_lp that raises f0^2 by g_lp e, so the loop counts high by about g_lp e / 2.
+
+Each effective capacitance is (1/pi) times the integral of C(A sin t) cos^2 t over a period, the weighting that gives the describing function from the slope of a transfer. Loss, share, base, unit, g_lp and the node capacitances at the landing code come from the hand analysis at each corner.
+
+The deck (``templates/char_transfer.sp.j2``) drives each transconductor's inputs at 0.9 V plus and minus Vid/2 and ties its outputs through 0 V ammeters to one node. It first solves the op point with that node free, then holds it at the common mode that the cell's own cmfb found, because Newton fails at the sweep points while the node floats on the feedback loop. The Q cells are driven across their outputs about gm_q's common mode. A DC sweep of Vid from -0.3 to 0.3 V in 0.5 mV steps gives every transfer, and AC runs at 10.7 MHz at Vid from -80 to 80 mV give the capacitance per side of the transconductors' inputs and of the Q cells across their outputs. Each integrator is taken about its own balance point. gm_q, the unit and the base are taken about gm_w1's, because the loop holds BP there at DC. A run in which ngspice had to fall back to source stepping or a transient op at any point is refused, because such a point can sit off the curve (it moved one mismatch sample's curve by 3 % at one point before the deck allowed more Newton steps a point).
 
 ==========  ================  =================
 corner      shift, 0.1 to 1   spread about the
             unit of excess    count offset
 ==========  ================  =================
-tt_m40      +0.004 to +0.055  0.029
-tt_27       +0.002 to +0.037  0.025
-tt_125      -0.002 to +0.007  0.029
-ss_m40      +0.004 to +0.056  0.029
-ss_125      -0.002 to +0.010  0.028
-ff_m40      +0.004 to +0.054  0.028
-ff_125      -0.003 to +0.005  0.029
+tt_m40      +0.001 to +0.027  0.029
+tt_27       -0.003 to +0.006  0.008
+tt_125      -0.031 to -0.005  0.028
+ss_m40      +0.001 to +0.026  0.028
+ss_125      -0.030 to -0.005  0.028
+ff_m40      +0.001 to +0.027  0.029
+ff_125      -0.031 to -0.005  0.029
 ==========  ================  =================
 
-All figures are percent below the small-signal f0. Over the fifteen corners the shift runs from -0.003 to +0.056 %, of which the rising gate capacitance gives up to 0.016 %, and the Q cells settle at 6.3 to 9.2 mV for a tenth of a unit and at 20.1 to 29.4 mV for a full unit. The count-target offset is +0.026 %, and the greatest spread about it is 0.029 % (ss_m40 and ff_125), against 0.028 % from the pair-level estimate. With the cells' spread in place of the pair-level one, the landing sum of the hand analysis is at most 0.363 % (ff_125) including the 0.08 % kept for mismatch, against 0.42 %, so every corner passes.
+All figures are percent below the small-signal f0. Over the fifteen corners the shift runs from -0.034 to +0.029 %. The integrators' drop gives -0.012 to +0.047 % of it and the doublets' rising gate capacitance up to +0.017 %, while the Q cells' falling capacitance takes off 0.002 to 0.037 % and the damping 0.001 to 0.007 %. The Q cells settle at 6.3 to 9.2 mV for a tenth of a unit of excess and at 20.1 to 29.4 mV for a full unit. The count-target offset is -0.002 %, and the greatest spread about it is 0.031 % (sf_m40 and fs_125), against 0.028 % from the pair-level estimate. With the cells' spread in place of the pair-level one, the landing sum of the hand analysis is at most 0.364 % (fs_125) including the 0.08 % kept for mismatch, against 0.42 %, so every corner passes. These figures and those of the mismatch samples come from a run on 2026-12-21 with two workers (50 minutes), which added the Q cells' capacitance to the deck. Its transfers and the doublets' capacitance came out the same as in the run of 2026-12-20, to the last digit of the tables.
 
 The same deck ran on the kit's mismatch section (``tt_mm``) at 27 C on 30 fixed seeds, with the nominal loss, base, unit and node capacitances.
 
 =========  ========  ========  ========  =====================
 excess     mean      sigma     3 sigma   range
 =========  ========  ========  ========  =====================
-0.1 unit   +0.005 %  0.005 %   0.016 %   -0.009 to +0.014 %
-0.25 unit  +0.013 %  0.013 %   0.039 %   -0.020 to +0.037 %
-0.5 unit   +0.030 %  0.025 %   0.076 %   -0.030 to +0.078 %
-0.75 unit  +0.050 %  0.038 %   0.114 %   -0.027 to +0.127 %
-1 unit     +0.075 %  0.051 %   0.152 %   -0.020 to +0.196 %
+0.1 unit   +0.002 %  0.005 %   0.015 %   -0.008 to +0.013 %
+0.25 unit  +0.007 %  0.013 %   0.039 %   -0.017 to +0.033 %
+0.5 unit   +0.018 %  0.026 %   0.078 %   -0.030 to +0.077 %
+0.75 unit  +0.033 %  0.040 %   0.119 %   -0.040 to +0.136 %
+1 unit     +0.053 %  0.055 %   0.166 %   -0.047 to +0.213 %
 =========  ========  ========  ========  =====================
 
-At one unit of excess, three sigma is 0.152 %, which misses the 0.08 % that the plan's landing budget keeps for mismatch, and ``sulqa.char.shift`` exits 1 for it. This is listed as a miss in ``signoff/pending``. The mean also moves up from the nominal +0.037 % to +0.075 %, which the count-target offset does not take out. Most of it is the integrators' own drop, because mismatch between a doublet's two pairs undoes the cancellation of the third-order term (gm_w1's balance point has a sigma of 1.94 mV). At tt and 27 C the other landing terms come to 0.237 %, so the landing error with three sigma of mismatch would be 0.389 % against the 0.5 % of the landing_f0 row. We have not sized the doublets up to close the gap. Three times their area at the same current would take their transition frequency (11.4 times f0 for gm_q's big device at tt and -40 C) well under the rule of ten, and three times the current would take the supply past 60 uA.
+At one unit of excess, three sigma is 0.166 %, which misses the 0.08 % that the plan's landing budget keeps for mismatch, and ``sulqa.char.shift`` exits 1 for it. This is listed as a miss in ``signoff/pending``. The mean also moves up from the nominal +0.005 % to +0.053 %, which the count-target offset does not take out. Most of it is the integrators' own drop, because mismatch between a doublet's two pairs undoes the cancellation of the third-order term (gm_w1's balance point has a sigma of 1.94 mV). At tt and 27 C the other landing terms and the spread come to 0.220 %, so the landing error with three sigma of mismatch would be 0.386 % against the 0.5 % of the landing_f0 row. We have not sized the doublets up to close the gap. Three times their area at the same current would take their transition frequency (11.4 times f0 for gm_q's big device at tt and -40 C) well under the rule of ten, and three times the current would take the supply past 60 uA.
 
 Three simplifications are left in the estimate. One Q unit stands for every unit on, so on a sample the units share one draw, which overstates their part of the spread. gm_w2 is taken about its own balance point, although in the loop it also carries the DC current of the cells on BP. gm_in is not in the deck.
 
@@ -217,21 +224,59 @@ Counted transient
 
 ``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 15.6 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point, and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
 
-==================================  ===============
-figure                              value
-==================================  ===============
-first oscillating code n, excess    12, 0.90 unit
-small-signal f0 at n                15.572923 MHz
-predicted amplitude                 22.00 mV
-settled amplitude in the window     22.22 mV
-counted frequency                   15.560315 MHz
-measured shift                      +0.0810 %
-integration error of the 1 ns step  +0.0797 %
-estimate                            +0.0352 %
-difference                          -0.0339 %
-==================================  ===============
+The figures below come from the command of ``make char-transient`` run on 2026-12-21 with one worker (9 minutes), with the estimate as it now stands, and from one run of the same study with a maximum step of 0.5 ns, which is the reference for the 1 ns figure. The 0.5 ns run is made by calling ``sulqa.char.transient.study`` with ``step=transient.REFERENCE_STEP`` (8 minutes with one worker).
 
-The difference misses 0.03 % by 0.004 %, so the command exits 1, and the miss is listed in ``signoff/pending``. Every step in the count window was exactly 1 ns, and the ideal loop's error agrees with the fixed-step formula 1 - (2/(w h)) atan(w h/2) to four digits, so the integration error is not in question. Less that error, the loop counts only 0.001 % below its small-signal f0, while the estimate puts it 0.035 % below, 0.020 % of it from the integrators' gm and 0.016 % from their gate capacitance. An earlier run of the same command, on the cells before the cmfb got its second diode and its shorter controlled devices, gave a difference of -0.028 % (code 12, 0.64 unit of excess), which is inside the tolerance but on the same side. The estimate leaves out the change with amplitude of the Q cells' own capacitance and of the transconductors' output conductance, and its curves are taken with the outputs held, so either can account for the gap. We have not tested which does.
+==================================  ===============  ================
+figure                              1 ns             0.5 ns reference
+==================================  ===============  ================
+first oscillating code n, excess    12, 0.90 unit    12, 0.90 unit
+small-signal f0 at n                15.572923 MHz    15.572923 MHz
+predicted amplitude                 22.00 mV         22.00 mV
+settled amplitude in the window     22.22 mV         22.20 mV
+counted frequency                   15.560315 MHz    15.569594 MHz
+measured shift                      +0.0810 %        +0.0214 %
+integration error of the step       +0.0797 %        +0.0199 %
+measured less integration error     +0.0013 %        +0.0014 %
+estimate                            -0.0019 %        -0.0019 %
+difference                          +0.0031 %        +0.0033 %
+==================================  ===============  ================
+
+The estimate's parts at n are +0.0223 % from the integrators' drop, +0.0165 % from the doublets' gate capacitance, -0.0356 % from the Q cells' capacitance and -0.0051 % from the damping. Every step in both count windows was exactly the maximum step, and each ideal loop's error agrees with the fixed-step formula 1 - (2/(w h)) atan(w h/2) to four digits.
+
+Before the Q cells' capacitance and the damping were in the estimate, the same run gave +0.0352 % for it (+0.0196 % of drop and +0.0156 % of capacitance) and a difference of -0.0339 %, so the command exited 1. An earlier run, on the cells before the cmfb got its second diode and its shorter controlled devices, gave -0.028 % (code 12, 0.64 unit of excess). The attempts that found the missing terms follow, each with the run that made its figures.
+
+Operating point. The study's AC runs use ngspice's default tolerances, and its f0 at codes 10, 11 and 12 came out 15.579149, 15.588037 and 15.572923 MHz, so code 11 sat 0.06 % above code 10 although every unit adds capacitance. Codes 10 and 12 fell back to a transient op. The Newton op of code 11, written out and set against the op point solved again at the tolerances below, sat 16 uV off on the IREF diode and 19 uV on LP's common mode, and the former moves every bias current. ``python3 -m sulqa.char.split`` solves the op again at reltol 1e-6, abstol 1e-15 and vntol 1e-9 with each node's two nets shorted, and then holds the nodes there for its AC runs. It gives 15.578430, 15.575336 and 15.572251 MHz, 3.1 kHz a code, and 0.893 unit of excess. At code 12 the study's f0 is 0.004 % high, which widens the gap rather than closing it. The same tolerances in the transient (the split's own run) count 15.560135 MHz against 15.560315 MHz, so the loop counts 0.0019 % above the tight f0.
+
+Split by cell. ``python3 -m sulqa.char.split`` puts a 0 V ammeter on every pin that meets BP or LP and runs the loop's transient at the tight tolerances and a 1 ns step (7.5 minutes with one worker). Each cell's fundamental current in the count window is set against what its small-signal admittance would draw at the same node voltages. The admittances come from AC runs with both nodes held at their op point and driven one at a time, at the frequency at which the network behaves as the trapezoidal run does, tan(w h/2) / (pi h), so the step's error drops out. What each cell draws beyond its admittance moves the root of det Y, and its part of the shift follows to first order. The parts add up to the shift below the root's damped frequency, which lies 0.0006 % under f0 = sqrt(a0). The last column gives what each cell draws from BP beyond its admittance as a capacitance and a conductance. For gm_w2 it includes its drop, because its output is on BP and LP lags BP by a quarter period.
+
+===========  ===========  ===========  ==========================
+cell         on BP        on LP        drawn from BP beyond Y
+===========  ===========  ===========  ==========================
+gm_w1        +0.0065 %    +0.0101 %    +0.110 fF
+gm_w2        +0.0072 %    +0.0072 %    +0.123 fF
+gm_q         +0.0060 %                 +0.102 fF
+base cell    -0.0204 %                 -0.291 fF, +0.453 uS
+12 units     -0.0190 %                 -0.310 fF, +0.100 uS
+cmfb, gm_in  -0.0001 %
+===========  ===========  ===========  ==========================
+
+Against the estimate's terms, with the split's own 0.893 unit of excess, this reads as follows. An integrator's drop and the change of its own output capacitance both show at its output, so the split can only compare the drop and the doublets' capacitance as a sum.
+
+===========================================  ==========  ==========
+term                                         split       estimate
+===========================================  ==========  ==========
+integrators' drop and doublets' capacitance  +0.0370 %   +0.0383 %
+Q cells' capacitance                         -0.0355 %   -0.0353 %
+damping (Q cells' conductance, damped pole)  -0.0033 %   -0.0050 %
+cmfb and gm_in                               -0.0001 %
+total                                        -0.0019 %   -0.0020 %
+===========================================  ==========  ==========
+
+The estimate as it was had +0.0352 % in all, against +0.0370 % for the first row, so its gm and capacitance terms were right to 0.002 %, and the gap was what it left out. The base cell and the units lose capacitance as they compress, 0.60 fF across BP at 22 mV, and that raises the frequency by 0.036 %. Their conductance rises by the excess, which against LP's own 0.71 uS raises it by another 0.003 %. The estimate's damping term takes g_lp from the hand analysis (0.0141 gm_w), where the cells give 0.0088 gm_w, which is why it is larger.
+
+Q cells alone. ``python3 -m sulqa.char.split --qcells`` drives the base cell and a unit across their outputs about 0.918 V, by a sine and by AC at each DC bias, and sets the effective capacitance of the AC figures against the change of the driven sine's fundamental (3 minutes). At 22 mV and 15.56 MHz the base cell falls by 0.276 fF driven and by 0.279 fF from AC at bias. Twelve units fall by 0.271 fF driven and by 0.348 fF from AC at bias, and at 3.89 MHz by 0.376 and 0.388 fF, so the units' fall depends on frequency. With ``--bare``, which takes the units' ten dummy devices out of their netlist, twelve units carry 13.5 fF (1.12 fF a unit, against 31.7 fF with the dummies) and fall by 0.126 fF driven and 0.130 fF from AC at bias. The base cell's part alone, 0.28 fF or 0.017 % of the frequency, stays whatever the unit's capacitance, so the missing term is not an effect of the units' dummies.
+
+Three things are still left. The estimate takes the units' fall from AC at 10.7 MHz, 0.36 fF for twelve units, which overstates it at the loop's 15.6 MHz by 0.05 fF (in the loop) to 0.09 fF (driven alone), up to 0.005 %, with the present units' dummies. It divides by the hand analysis's node capacitance, 915 fF on BP, where the bench has 846 fF because the hand analysis gives the base cell 46 units' capacitance (121 fF) and the cell has 52 fF. And the study's own AC fits run at ngspice's default tolerances, so its f0 can be off by up to 0.08 % at a code whose op point stops short.
 
 Drawing
 -------

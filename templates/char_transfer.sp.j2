@@ -64,13 +64,18 @@ alter @RH{{ ota.name }}[resistance] = 1
 let cm_vcm = v(VCM)
 print cm_vcm
 
-* input capacitance per side against differential bias, both signs
+* capacitance per side against differential bias, both signs: the transconductors'
+* inputs, and the Q cells across their outputs
 {% for bias in biases %}
 alter @VID[dc] = {{ bias.vid }}
 ac lin 1 {{ frequency }} {{ frequency }}
 {% for ota in otas %}
 let c_{{ ota.name }}_{{ bias.index }} = imag(i(VG{{ ota.name }}P) - i(VG{{ ota.name }}N)) / (2 * pi * {{ frequency }})
 print c_{{ ota.name }}_{{ bias.index }}
+{% endfor %}
+{% for cell in qcells %}
+let c_{{ cell.name }}_{{ bias.index }} = imag(i(VD{{ cell.name }}P) - i(VD{{ cell.name }}N)) / (2 * pi * {{ frequency }})
+print c_{{ cell.name }}_{{ bias.index }}
 {% endfor %}
 {% endfor %}
 alter @VID[dc] = 0

@@ -56,7 +56,7 @@ def raw_run(currents=None, sides=None):
                 "qunit": tanh_current(GRID, 5e-8), "qbase": tanh_current(GRID, 2.5e-6)}
     transfer.update(currents or {})
     flat = np.full(shift.BIASES.shape, 8e-14)
-    capacitance = {curve: flat for curve in shift.LOADS}
+    capacitance = {curve: flat for curve in shift.CAPACITIVE}
     capacitance.update(sides or {})
     return {"transfer": {curve: (GRID, current) for curve, current in transfer.items()},
             "cm": dict.fromkeys(shift.CURVES, 0.89), "vcm": 0.9, "cin": capacitance}
@@ -109,7 +109,8 @@ def run_folder(tmp_path, values=None, rows=None, drop_line=None):
     (tmp_path / shift.TRANSFER).write_text("\n".join(lines) + "\n")
 
     figures = {f"cm_{ota['name']}": "0.889" for ota in shift.OTAS} | {"cm_vcm": "0.9"}
-    figures |= {f"c_{ota['name']}_{index}": "8e-14" for ota in shift.OTAS for index in range(len(shift.BIASES))}
+    figures |= {f"c_{cell['name']}_{index}": "8e-14" for cell in shift.OTAS + shift.QCELLS
+                for index in range(len(shift.BIASES))}
     figures.update(values or {})
     text = "\n".join(f"{name} = {value}" for name, value in figures.items() if name != drop_line)
     return text
@@ -123,9 +124,16 @@ def test_a_run_is_read_with_currents_out_of_the_cell(tmp_path):
     assert raw["cin"]["gm_q"].shape == shift.BIASES.shape
 
 
-def test_a_missing_figure_fails(tmp_path):
-    with pytest.raises(spice.SpiceError, match="no c_q_3"):
-        shift.read_run(run_folder(tmp_path, drop_line="c_q_3"), tmp_path)
+@pytest.mark.parametrize("name", ["c_q_3", "c_unit_3", "c_base_16"])
+def test_a_missing_figure_fails(tmp_path, name):
+    with pytest.raises(spice.SpiceError, match=f"no {name}"):
+        shift.read_run(run_folder(tmp_path, drop_line=name), tmp_path)
+
+
+def test_the_q_cells_capacitance_is_read(tmp_path):
+    raw = shift.read_run(run_folder(tmp_path, values={"c_base_8": "5.2e-14"}), tmp_path)
+    assert raw["cin"]["qbase"][8] == pytest.approx(5.2e-14)
+    assert raw["cin"]["qunit"].shape == shift.BIASES.shape
 
 
 def test_a_garbled_figure_fails(tmp_path):
@@ -232,11 +240,18 @@ def test_capacitance_past_the_grid_about_the_centre_fails():
         shift.rise(data, "tt_27", "gm_w1", 0.075)
 
 
-def test_a_capacitance_that_is_not_positive_fails():
+@pytest.mark.parametrize("curve", ["gm_q", "qunit"])
+def test_a_capacitance_that_is_not_positive_fails(curve):
     sides = np.full(shift.BIASES.shape, 8e-14)
     sides[3] = -1e-15
     with pytest.raises(ShiftError, match="not positive"):
-        shift.rows_of("tt_27", raw_run(sides={"gm_q": sides}))
+        shift.rows_of("tt_27", raw_run(sides={curve: sides}))
+
+
+def test_a_capacitance_of_another_cell_fails():
+    data = data_of({"tt_27": raw_run()})
+    with pytest.raises(ShiftError, match="no capacitance curve"):
+        shift.capacitance(data, "tt_27", "gm_in")
 
 
 # estimate
@@ -252,18 +267,50 @@ def test_amplitude_meets_the_balance():
 
 def test_linear_integrators_and_flat_capacitance_give_no_shift():
     data = data_of({"tt_27": raw_run()})
-    found = shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, base=0.38)
-    assert set(found) == {"amplitude", "gm_pct", "cap_pct", "pct"}
+    found = shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, 0.0, base=0.38)
+    assert set(found) == {"amplitude", "pct", *shift.PARTS}
     assert found["pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_a_compressing_integrator_shifts_by_its_drop():
+def test_a_compressing_integrator_shifts_by_its_drop_at_its_own_nodes_swing():
     curve = tanh_current(GRID, 1e-5, 0.2)
     data = data_of({"tt_27": raw_run({"gm_w1": curve, "gm_w2": curve})})
-    found = shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, base=0.38)
-    expected = shift.drop(data, "tt_27", "gm_w1", found["amplitude"])
-    assert found["gm_pct"] == pytest.approx(100 * expected, rel=1e-9)
+    found = shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, 0.0, base=0.38)
+    # LP swings by sqrt(C_BP / C_LP) times BP when the integrators are alike
+    first = shift.drop(data, "tt_27", "gm_w1", found["amplitude"])
+    second = shift.drop(data, "tt_27", "gm_w2", found["amplitude"] * math.sqrt(9 / 8))
+    assert found["gm_pct"] == pytest.approx(100 * (1 - math.sqrt((1 - first) * (1 - second))), rel=1e-9)
     assert found["gm_pct"] > 0
+
+
+def test_the_q_cells_falling_capacitance_counts_high():
+    # C(v) = C0 - k v^2 has an effective value C0 - k A^2 / 4, and the units on
+    # stand for (loss + excess - base) gm_w1 / gm_unit units
+    falling = {"qbase": 5e-14 - 2e-12 * shift.BIASES ** 2, "qunit": 2.6e-15 - 1e-13 * shift.BIASES ** 2}
+    data = data_of({"tt_27": raw_run(sides=falling)})
+    loss, share, excess, c_bp = 0.47, 0.4, 0.009, 9e-13
+    base = shift.base_share(data, "tt_27")
+    found = shift.estimate(data, "tt_27", loss, share, excess, c_bp, 8e-13, 0.0, base=base)
+    units = (loss + excess - base) * 8e-5 / (5e-8 / SCALE)
+    peak = found["amplitude"]
+    fall = (2e-12 + units * 1e-13) * peak ** 2 / 4
+    assert found["q_pct"] == pytest.approx(100 * (1 - math.sqrt(c_bp / (c_bp - fall))), rel=1e-4)
+    assert found["q_pct"] < 0
+    assert found["pct"] == pytest.approx(found["q_pct"], abs=1e-9)
+
+
+def test_the_damping_at_the_limit_cycle_lifts_the_count():
+    data = data_of({"tt_27": raw_run()})
+    found = shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, 0.014, base=0.38)
+    assert found["damping_pct"] == pytest.approx(-100 * (math.sqrt(1 + 0.014 * 0.009) - 1), rel=1e-9)
+    assert found["pct"] == pytest.approx(found["damping_pct"], abs=1e-12)
+
+
+@pytest.mark.parametrize("g_lp", [-1e-6, math.nan, math.inf])
+def test_an_lp_conductance_that_is_negative_or_not_finite_fails(g_lp):
+    data = data_of({"tt_27": raw_run()})
+    with pytest.raises(ShiftError, match="LP's conductance"):
+        shift.estimate(data, "tt_27", 0.47, 0.4, 0.009, 9e-13, 8e-13, g_lp, base=0.38)
 
 
 def test_the_default_base_is_the_cells_own_ratio():
@@ -369,7 +416,8 @@ def test_a_garbled_table_value_fails(tmp_path, sizes, limits):
 
 def test_sample_shifts_are_read_back_and_checked(tmp_path, sizes):
     seeds = list(range(1, shift.SAMPLES + 1))
-    rows = [[seed, float(fraction), 0.0, 0.02, 0.01, 0.002, 0.012] for seed in seeds for fraction in shift.EXCESS]
+    rows = [[seed, float(fraction), 0.0, 0.02, 0.01, 0.002, -0.01, -0.0005, 0.0015] for seed in seeds
+            for fraction in shift.EXCESS]
     made = shift.depends(sizes, [shift.MISMATCH_CORNER], seeds)
     tables.write(tmp_path / shift.SAMPLE_SHIFTS, "test", made, shift.SAMPLE_COLUMNS, rows)
     assert len(shift.load_sample_shifts(sizes, tmp_path)) == len(rows)
@@ -399,7 +447,8 @@ def test_the_command_refuses_bad_input_and_leaves_no_tables(tmp_path):
 
 
 def test_corner_shifts_are_read_back_and_checked(tmp_path, sizes, limits):
-    rows = [[name, float(fraction), 0.46, 0.44, 0.38, 0.008, 1.2e-12, 1.1e-12, 0.02, 0.01, 0.002, 0.012]
+    rows = [[name, float(fraction), 0.46, 0.44, 0.38, 0.008, 1.2e-12, 1.1e-12, 0.014, 0.02, 0.01, 0.002, -0.01,
+             -0.0005, 0.0015]
             for name in NAMES for fraction in shift.EXCESS]
     made = shift.depends(sizes, NAMES)
     tables.write(tmp_path / shift.SHIFTS, "test", made, shift.SHIFT_COLUMNS, rows)

@@ -245,3 +245,9 @@ def test_device_count():
 def test_device_count_of_an_unknown_cell():
     with pytest.raises(TransientError, match="neither"):
         transient.device_count("x1 a b nokit_pair")
+
+
+@pytest.mark.parametrize("step, share", [(transient.REFERENCE_STEP, 1.0), (transient.STEP, 0.0)])
+def test_steps_are_counted_against_the_runs_own_step(step, share):
+    time = np.arange(0, 2e-7, transient.REFERENCE_STEP)
+    assert transient.steps(time, 0, time[-1], step)["at_step"] == share

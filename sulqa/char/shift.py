@@ -2,10 +2,10 @@
 
 One deck a corner holds the bias cell, gm_w1, gm_w2 and gm_q each with its own
 common-mode feedback, one enabled Q unit and the base cell. A DC sweep of the
-differential drive gives each cell's transfer and an AC run at 10.7 MHz the
-transconductors' input capacitance against differential bias. The shift is
-then found at every corner and on mismatch samples at tt and 27 C, as
-sulqa.compression does for ideal-tail pairs.
+differential drive gives each cell's transfer, and an AC run at 10.7 MHz the
+capacitance against differential bias of the transconductors' inputs and of
+the Q cells across their outputs. The shift is then found at every corner and
+on mismatch samples at tt and 27 C.
 """
 
 import argparse
@@ -45,6 +45,8 @@ OTAS = (
 QCELLS = ({"name": "unit", "cell": "qunit"}, {"name": "base", "cell": "qbase"})
 CURVES = tuple(cell["cell"] for cell in OTAS + QCELLS)
 LOADS = tuple(ota["cell"] for ota in OTAS)
+# cells whose capacitance against bias is tabled: the transconductors' inputs and the Q cells
+CAPACITIVE = LOADS + tuple(cell["cell"] for cell in QCELLS)
 # the Q cells are driven about the common mode held on gm_q's outputs, which sit on BP
 COMMON = "q"
 
@@ -73,9 +75,10 @@ SAMPLE_SHIFTS = "char_mismatch.csv"
 DESCRIBING_COLUMNS = ("corner", "curve", "amplitude", "drop")
 CELLS_COLUMNS = ("corner", "curve", "gm", "centre", "cm")
 CAPACITANCE_COLUMNS = ("corner", "curve", "vid", "c_side")
-CASE_COLUMNS = ("loss", "share", "base", "unit", "c_bp", "c_lp")
-SHIFT_COLUMNS = ("corner", "excess", *CASE_COLUMNS, "amplitude", "gm_pct", "cap_pct", "pct")
-SAMPLE_COLUMNS = ("seed", "excess", "centre", "amplitude", "gm_pct", "cap_pct", "pct")
+CASE_COLUMNS = ("loss", "share", "base", "unit", "c_bp", "c_lp", "g_lp")
+PARTS = ("gm_pct", "cap_pct", "q_pct", "damping_pct")
+SHIFT_COLUMNS = ("corner", "excess", *CASE_COLUMNS, "amplitude", *PARTS, "pct")
+SAMPLE_COLUMNS = ("seed", "excess", "centre", "amplitude", *PARTS, "pct")
 
 
 class ShiftError(RuntimeError):
@@ -121,7 +124,7 @@ def read_run(text, folder):
     listed = [{"name": cell["name"]} for cell in OTAS + QCELLS]
     sweeps = compression.read_transfer(Path(folder) / TRANSFER, listed)
     names = [f"cm_{ota['name']}" for ota in OTAS] + ["cm_vcm"]
-    names += [f"c_{ota['name']}_{index}" for ota in OTAS for index in range(len(BIASES))]
+    names += [f"c_{cell['name']}_{index}" for cell in OTAS + QCELLS for index in range(len(BIASES))]
     values = spice.figures(text, names, where)
 
     transfer = {}
@@ -130,8 +133,8 @@ def read_run(text, folder):
         transfer[cell["cell"]] = (vid, plus - minus)
     common = {ota["cell"]: values[f"cm_{ota['name']}"] for ota in OTAS}
     common.update({cell["cell"]: values[f"cm_{COMMON}"] for cell in QCELLS})
-    sides = {ota["cell"]: np.array([values[f"c_{ota['name']}_{index}"] for index in range(len(BIASES))])
-             for ota in OTAS}
+    sides = {cell["cell"]: np.array([values[f"c_{cell['name']}_{index}"] for index in range(len(BIASES))])
+             for cell in OTAS + QCELLS}
     return {"transfer": transfer, "cm": common, "vcm": values["cm_vcm"], "cin": sides}
 
 
@@ -186,10 +189,10 @@ def rows_of(label, raw):
             raise ShiftError(f"{label}: {curve}: {error}") from None
         describing += [[label, curve, float(a), f"{d:.6g}"] for a, d in zip(AMPLITUDES, drops)]
         summary.append([label, curve, f"{gm:.6g}", f"{where[curve]:.6g}", f"{raw['cm'][curve]:.6g}"])
-    for curve in LOADS:
+    for curve in CAPACITIVE:
         sides = raw["cin"][curve]
         if sides.shape != BIASES.shape or not np.all(sides > 0):
-            raise ShiftError(f"{label}: {curve} has an input capacitance that is not positive")
+            raise ShiftError(f"{label}: {curve} has a capacitance that is not positive")
         capacitance += [[label, curve, float(v), f"{c:.6g}"] for v, c in zip(BIASES, sides)]
     return describing, summary, capacitance
 
@@ -241,7 +244,7 @@ def assemble(describing, summary, capacitance, labels):
         curves[key] = {"gm": entry["gm"], "centre": entry["centre"], "cm": entry["cm"],
                        "drop": compression.even_spline(np.r_[0.0, AMPLITUDES], np.r_[0.0, values])}
 
-    expected = {(label, curve) for label in labels for curve in LOADS}
+    expected = {(label, curve) for label in labels for curve in CAPACITIVE}
     sides = {}
     for row in capacitance:
         sides.setdefault((row["corner"], row["curve"]), []).append(row)
@@ -355,9 +358,9 @@ def centre(data, corner, curve):
 
 
 def capacitance(data, corner, curve):
-    """Input capacitance per side against differential bias about the cell's centre, as a callable."""
-    if curve not in LOADS:
-        raise ShiftError(f"no capacitance curve {curve!r}; the curves are {', '.join(LOADS)}")
+    """Capacitance per side against differential bias about the cell's centre, as a callable."""
+    if curve not in CAPACITIVE:
+        raise ShiftError(f"no capacitance curve {curve!r}; the curves are {', '.join(CAPACITIVE)}")
     middle = centre(data, corner, curve)
     spline = data["capacitance"][(corner, curve)]
     return lambda vid: spline(middle + np.asarray(vid, dtype=float))
@@ -373,7 +376,7 @@ def input_capacitance(data, corner, curve, vid):
 
 
 def rise(data, corner, curve, amplitude):
-    """Effective input capacitance per side at peak amplitude A less its value at rest, F."""
+    """Effective capacitance per side at peak amplitude A less its value at rest, F."""
     reach = BIASES[-1] - abs(centre(data, corner, curve))
     if not (math.isfinite(amplitude) and 0 <= amplitude <= reach + 1e-12):
         raise ShiftError(f"amplitude {amplitude} V is outside 0 to {reach * 1e3:.1f} mV about the centre")
@@ -424,28 +427,48 @@ def amplitude(data, corner, loss, share, excess, base=None):
     return float(brentq(balance_at, grid[index - 1], grid[index], xtol=1e-10))
 
 
-def estimate(data, corner, loss, share, excess, c_bp, c_lp, base=None):
-    """Counted frequency below the small-signal f0, in percent, from the integrator cells' gm and capacitance.
+def estimate(data, corner, loss, share, excess, c_bp, c_lp, g_lp, base=None):
+    """Counted frequency below the small-signal f0, in percent, with the part of each cause.
 
-    c_bp and c_lp are each node's whole capacitance per side (F). BP carries
-    the inputs of gm_w1 and gm_q, LP of gm_w2.
+    c_bp and c_lp are each node's whole capacitance per side (F), and g_lp
+    LP's own conductance relative to gm_w. BP carries the inputs of gm_w1
+    and gm_q, the base cell and the units on, LP the input of gm_w2.
     """
     if not (c_bp > 0 and c_lp > 0):
         raise ShiftError(f"node capacitances {c_bp:g} and {c_lp:g} F must be positive")
+    if not (math.isfinite(g_lp) and g_lp >= 0):
+        raise ShiftError(f"LP's conductance {g_lp:g} gm_w must be a number that is not negative")
+    if base is None:
+        base = base_share(data, corner)
     peak = amplitude(data, corner, loss, share, excess, base)
+
+    # LP swings by gm_w1 / (w C_LP) times BP, which at the loop's frequency is this ratio
+    swing = peak * math.sqrt(gm(data, corner, "gm_w1") * c_bp / (gm(data, corner, "gm_w2") * c_lp))
     first = drop(data, corner, "gm_w1", peak)
-    second = drop(data, corner, "gm_w2", peak)
+    second = drop(data, corner, "gm_w2", swing)
     gm_pct = 100 * (1 - math.sqrt((1 - first) * (1 - second)))
-    bp = c_bp + rise(data, corner, "gm_w1", peak) + rise(data, corner, "gm_q", peak)
-    lp = c_lp + rise(data, corner, "gm_w2", peak)
-    cap_pct = 100 * (1 - math.sqrt(c_bp * c_lp / (bp * lp)))
-    return {"amplitude": peak, "gm_pct": gm_pct, "cap_pct": cap_pct, "pct": gm_pct + cap_pct}
+
+    # the Q cells' curves stand for the base and units on in proportion to their conductance
+    units = (loss + excess - base) * gm(data, corner, "gm_w1") / gm(data, corner, "qunit")
+    cells_bp = c_bp + rise(data, corner, "gm_w1", peak) + rise(data, corner, "gm_q", peak)
+    lp = c_lp + rise(data, corner, "gm_w2", swing)
+    bp = (cells_bp + base / base_share(data, corner) * rise(data, corner, "qbase", peak)
+          + units * rise(data, corner, "qunit", peak))
+    cap_pct = 100 * (1 - math.sqrt(c_bp * c_lp / (cells_bp * lp)))
+    q_pct = 100 * (1 - math.sqrt(cells_bp / bp))
+
+    # The small-signal f0 is that of the code's own negative damping. At the
+    # limit cycle BP's conductance has risen by the excess, and with LP's own
+    # conductance that adds g_lp times the excess to a0 / (gm_w1 gm_w2).
+    damping_pct = -100 * (math.sqrt(1 + g_lp * excess) - 1)
+    return {"amplitude": peak, "gm_pct": gm_pct, "cap_pct": cap_pct, "q_pct": q_pct, "damping_pct": damping_pct,
+            "pct": gm_pct + cap_pct + q_pct + damping_pct}
 
 
 def shifts(data, label, case):
-    """The estimate at every excess of EXCESS units; case holds loss, share, base, unit, c_bp and c_lp."""
+    """The estimate at every excess of EXCESS units; case holds the values of CASE_COLUMNS."""
     return [estimate(data, label, case["loss"], case["share"], fraction * case["unit"], case["c_bp"],
-                     case["c_lp"], case["base"]) for fraction in EXCESS]
+                     case["c_lp"], case["g_lp"], case["base"]) for fraction in EXCESS]
 
 
 def sigma(values):
@@ -472,7 +495,7 @@ def worst(spread):
 # analysis figures
 
 def cases(sizes, names, folder):
-    """Loss, share, base, unit and node capacitances at the landing code, and the landing terms, per corner."""
+    """Loss, share, base, unit, node capacitances at the landing code and LP's conductance, and the landing terms."""
     from sulqa.analysis import gmid, model, stacks
     from sulqa.analysis.__main__ import evaluate
 
@@ -483,7 +506,7 @@ def cases(sizes, names, folder):
     for name in names:
         row = result["rows"][name]
         found[name] = {"loss": row["loss"], "share": row["share"], "base": row["base"], "unit": row["unit"],
-                       "c_bp": row["c_bp_land"], "c_lp": row["c_lp_land"]}
+                       "c_bp": row["c_bp_land"], "c_lp": row["c_lp_land"], "g_lp": row["g_lp"]}
     return found, result["terms"]
 
 
@@ -592,10 +615,10 @@ def main(argv=None):
         sample_centres = {seed: centre(sample_data, label(seed), "gm_w1") for seed in seeds}
 
         shift_rows = [[name, float(fraction), *[found_cases[name][key] for key in CASE_COLUMNS],
-                       case["amplitude"], case["gm_pct"], case["cap_pct"], case["pct"]]
+                       case["amplitude"], *[case[part] for part in PARTS], case["pct"]]
                       for name in names for fraction, case in zip(EXCESS, by_corner[name])]
-        sample_shift_rows = [[seed, float(fraction), sample_centres[seed], case["amplitude"], case["gm_pct"],
-                              case["cap_pct"], case["pct"]]
+        sample_shift_rows = [[seed, float(fraction), sample_centres[seed], case["amplitude"],
+                              *[case[part] for part in PARTS], case["pct"]]
                              for seed in seeds for fraction, case in zip(EXCESS, by_sample[seed])]
         tables.write(folder / SHIFTS, GENERATOR, made, SHIFT_COLUMNS, shift_rows)
         tables.write(folder / SAMPLE_SHIFTS, GENERATOR, sample_made, SAMPLE_COLUMNS, sample_shift_rows)

@@ -30,8 +30,9 @@ RESIDUAL = 1e-3
 # the fitted f0 must lie this close to the window's centre, as a fraction of SPAN
 CENTRED = 0.5
 
-# maximum transient step, s
+# maximum transient step, s, and the shorter one of the reference run
 STEP = 1e-9
+REFERENCE_STEP = 0.5e-9
 
 # transient length and count window in cycles of f0; the envelope holds when the
 # mean cycle amplitude of the window's two halves differ by less than HOLDS
@@ -149,14 +150,14 @@ def count(time, value, cycles=COUNT_CYCLES, fraction=HOLDS):
     }
 
 
-def steps(time, start, stop):
-    """Shortest, longest and mean step within start to stop, and the share of steps at STEP."""
+def steps(time, start, stop, step=STEP):
+    """Shortest, longest and mean step within start to stop, and the share of steps at step."""
     inside = (time >= start) & (time <= stop)
     taken = np.diff(time[inside])
     if taken.size == 0:
         raise TransientError("no steps in the count window")
     return {"least": float(taken.min()), "most": float(taken.max()), "mean": float(taken.mean()),
-            "at_step": float(np.mean(np.abs(taken / STEP - 1) < 1e-6)), "count": int(taken.size)}
+            "at_step": float(np.mean(np.abs(taken / step - 1) < 1e-6)), "count": int(taken.size)}
 
 
 def trapezoid_error(frequency, step):
@@ -302,9 +303,9 @@ def node_totals(figures, code):
     return figures["c_bp"] + code * (figures["c_qon"] - figures["c_qoff"]), figures["c_lp"]
 
 
-def estimate(data, loss, share, excess_gm, c_bp, c_lp, base):
+def estimate(data, loss, share, excess_gm, c_bp, c_lp, g_lp, base):
     """Describing-function shift, percent, from the cells' own tables (sulqa.char.shift)."""
-    return shift.estimate(data, CORNER, loss, share, excess_gm, c_bp, c_lp, base)
+    return shift.estimate(data, CORNER, loss, share, excess_gm, c_bp, c_lp, g_lp, base)
 
 
 def device_count(deck):
@@ -393,7 +394,7 @@ class Bench:
         result["op"] = found["op"]
         return result
 
-    def transient(self, code, start, stop):
+    def transient(self, code, start, stop, step=STEP):
         def read(text, folder):
             names = ["Transient analysis time", "Transient timepoints", "Rejected timepoints",
                      "Transient iterations"]
@@ -402,7 +403,7 @@ class Bench:
             return {"waveform": read_waveform(folder / "waveform.dat", ["time", "bp", "lp"]), "usage": usage,
                     "deck": deck}
 
-        context = self.context(code, start=start, step=f"{STEP:.3e}", stop=f"{stop:.9e}",
+        context = self.context(code, start=start, step=f"{step:.3e}", stop=f"{stop:.9e}",
                                waveform="waveform.dat")
         began = time.monotonic()
         found = spice.sweep("char_loop_tran.sp.j2", [CORNER], self.runs / "tran", read, context=context,
@@ -410,12 +411,12 @@ class Bench:
         found["wall"] = time.monotonic() - began
         return found
 
-    def ideal(self, frequency, stop):
+    def ideal(self, frequency, stop, step=STEP):
         def read(text, folder):
             return read_waveform(folder / "waveform.dat", ["time", "bp"])
 
         context = {"gm": 2 * math.pi * frequency * IDEAL_CAPACITANCE, "capacitance": f"{IDEAL_CAPACITANCE:.6e}",
-                   "amplitude": IDEAL_AMPLITUDE, "step": f"{STEP:.3e}",
+                   "amplitude": IDEAL_AMPLITUDE, "step": f"{step:.3e}",
                    "stop": f"{stop:.9e}", "waveform": "waveform.dat"}
         return spice.sweep("char_loop_ideal.sp.j2", [CORNER], self.runs / "ideal", read, context=context,
                            errors=(TransientError,))[CORNER]
@@ -435,7 +436,7 @@ def analysis_code(figures):
     raise TransientError("the analysis has no oscillating Q code")
 
 
-def study(runs, folder, sizes_path, workers):
+def study(runs, folder, sizes_path, workers, step=STEP):
     runs = Path(runs)
     shutil.rmtree(runs, ignore_errors=True)
     sizes = design.load(sizes_path)
@@ -475,13 +476,16 @@ def study(runs, folder, sizes_path, workers):
     # describing-function estimate at that code
     loss = figures["base"] + (code - units) * figures["unit"]
     c_bp, c_lp = node_totals(figures, code)
-    predicted = estimate(cell_data, loss, figures["share"], units * figures["unit"], c_bp, c_lp, figures["base"])
+    predicted = estimate(cell_data, loss, figures["share"], units * figures["unit"], c_bp, c_lp, figures["g_lp"],
+                         figures["base"])
     say(f"estimate: loss {loss:.5f} gm_w (base + (n - e) unit), share {figures['share']:.5f}, "
-        f"excess {units * figures['unit']:.6f} gm_w, C_BP {c_bp * 1e15:.1f} fF, C_LP {c_lp * 1e15:.1f} fF")
-    say(f"  amplitude {predicted['amplitude'] * 1e3:.3f} mV, gm {predicted['gm_pct']:+.5f} %, "
-        f"capacitance {predicted['cap_pct']:+.5f} %, shift {predicted['pct']:+.5f} %")
+        f"excess {units * figures['unit']:.6f} gm_w, C_BP {c_bp * 1e15:.1f} fF, C_LP {c_lp * 1e15:.1f} fF, "
+        f"LP's conductance {figures['g_lp']:.5f} gm_w")
+    say(f"  amplitude {predicted['amplitude'] * 1e3:.3f} mV, gm {predicted['gm_pct']:+.5f} %, doublets' "
+        f"capacitance {predicted['cap_pct']:+.5f} %, Q cells' capacitance {predicted['q_pct']:+.5f} %, damping "
+        f"{predicted['damping_pct']:+.5f} %, shift {predicted['pct']:+.5f} %")
     own = estimate(cell_data, figures["loss"], figures["share"], units * figures["unit"], c_bp, c_lp,
-                   figures["base"])
+                   figures["g_lp"], figures["base"])
     say(f"  with the analysis's own loss {figures['loss']:.5f}: amplitude {own['amplitude'] * 1e3:.3f} mV, "
         f"shift {own['pct']:+.5f} %")
 
@@ -491,31 +495,31 @@ def study(runs, folder, sizes_path, workers):
     start = {"bpp": f"{op['op_bp_cm'] + half:.9f}", "bpn": f"{op['op_bp_cm'] - half:.9f}",
              "lpp": f"{op['op_lp_cm']:.9f}", "lpn": f"{op['op_lp_cm']:.9f}"}
     stop = (SETTLE_CYCLES + COUNT_CYCLES) / small["f0"]
-    run = bench.transient(code, start, stop)
+    run = bench.transient(code, start, stop, step)
     wave = run["waveform"]
     counted = count(wave["time"], wave["bp"])
-    taken = steps(wave["time"], counted["start"], counted["stop"])
+    taken = steps(wave["time"], counted["start"], counted["stop"], step)
     measured = 100 * (small["f0"] - counted["frequency"]) / small["f0"]
 
     # the same step on an ideal loop at the loop's f0
-    ideal_wave = bench.ideal(small["f0"], (IDEAL_CYCLES + 2) / small["f0"])
+    ideal_wave = bench.ideal(small["f0"], (IDEAL_CYCLES + 2) / small["f0"], step)
     ideal_count = count(ideal_wave["time"], ideal_wave["bp"], IDEAL_CYCLES)
-    ideal_steps = steps(ideal_wave["time"], ideal_count["start"], ideal_count["stop"])
+    ideal_steps = steps(ideal_wave["time"], ideal_count["start"], ideal_count["stop"], step)
     correction = 100 * (small["f0"] - ideal_count["frequency"]) / small["f0"]
-    leading, exact = trapezoid_error(small["f0"], STEP)
+    leading, exact = trapezoid_error(small["f0"], step)
     weighted = weighted_error(small["f0"], wave["time"], counted["start"], counted["stop"])
 
-    say(f"transient: trapezoidal, at most {STEP * 1e9:g} ns, {stop * 1e6:.3f} us "
+    say(f"transient: trapezoidal, at most {step * 1e9:g} ns, {stop * 1e6:.3f} us "
         f"({SETTLE_CYCLES + COUNT_CYCLES} cycles), started at {predicted['amplitude'] * 1e3:.3f} mV on BP")
     say(f"  steps in the count window: {taken['count']}, {taken['least'] * 1e9:.4f} to {taken['most'] * 1e9:.4f} ns, "
-        f"mean {taken['mean'] * 1e9:.6f} ns, {100 * taken['at_step']:.2f} % at {STEP * 1e9:g} ns")
+        f"mean {taken['mean'] * 1e9:.6f} ns, {100 * taken['at_step']:.2f} % at {step * 1e9:g} ns")
     say(f"  count window {counted['start'] * 1e6:.3f} to {counted['stop'] * 1e6:.3f} us, {counted['cycles']} cycles, "
         f"amplitude {counted['amplitude'] * 1e3:.3f} mV, envelope change {100 * counted['change']:+.4f} % "
         f"(holds under {100 * HOLDS:g} %)")
     say(f"  f_count {counted['frequency'] / 1e6:.6f} MHz against f0 {small['f0'] / 1e6:.6f} MHz")
     say(f"ideal loop at f0: f_count {ideal_count['frequency'] / 1e6:.6f} MHz over {IDEAL_CYCLES} cycles, "
         f"steps {ideal_steps['least'] * 1e9:.4f} to {ideal_steps['most'] * 1e9:.4f} ns, "
-        f"{100 * ideal_steps['at_step']:.2f} % at {STEP * 1e9:g} ns")
+        f"{100 * ideal_steps['at_step']:.2f} % at {step * 1e9:g} ns")
     say(f"  correction {correction:+.5f} % simulated, {leading:+.5f} % from (w h)^2/12, {exact:+.5f} % exact "
         f"for a fixed step, {weighted:+.5f} % over the loop's own steps")
 
