@@ -104,10 +104,14 @@ def test_split_of_a_falling_capacitance_on_bp():
             assert abs(found["parts"][cell]["bp"]) + abs(found["parts"][cell]["lp"]) < 1e-9
 
 
-def test_split_of_a_lost_current_fails():
+@pytest.mark.parametrize("error, fails", [(1e-7, False), (1e-5, True)])
+def test_split_of_a_lost_current_fails(error, fails):
     points, admittance, voltages, currents, counted, _ = case(-6e-16)
-    currents["capacitors"] = currents["capacitors"] * (1 + 1e-5)
-    with pytest.raises(SplitError, match="sum to"):
+    currents["capacitors"] = currents["capacitors"] * (1 + error)
+    if fails:
+        with pytest.raises(SplitError, match="sum to"):
+            split.split(points, admittance, voltages, currents, counted, STEP)
+    else:
         split.split(points, admittance, voltages, currents, counted, STEP)
 
 
