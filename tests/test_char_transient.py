@@ -286,3 +286,9 @@ def test_transient_deck_starts_from_its_initial_condition_alone(bench, decks):
     deck = decks["char_loop_tran"]
     assert ".nodeset" not in deck
     assert ".ic v(bpp)=0.93 v(bpn)=0.91 v(lpp)=0.9 v(lpn)=0.9" in deck
+
+
+@pytest.mark.parametrize("step, share", [(transient.REFERENCE_STEP, 1.0), (transient.STEP, 0.0)])
+def test_steps_are_counted_against_the_runs_own_step(step, share):
+    time = np.arange(0, 2e-7, transient.REFERENCE_STEP)
+    assert transient.steps(time, 0, time[-1], step)["at_step"] == share
