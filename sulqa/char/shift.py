@@ -647,7 +647,7 @@ def main(argv=None):
         total = 100 * (others + MISMATCH_RESERVE) + spread[name]
         verdict = "pass" if total <= 100 * limit else "FAIL"
         failed += verdict == "FAIL"
-        print(f"{name:<8} other terms {100 * others:.4f} %  spread {spread[name]:.4f} % (pair-level "
+        print(f"{name:<8} other terms {100 * others:.4f} %  spread {spread[name]:.4f} % (hand analysis "
               f"{100 * terms[name]['shift spread']:.4f} %)  sum {total:.4f} %  {verdict}")
     corner, largest = worst(spread)
     print(f"greatest spread {largest:.4f} % at {corner}")
