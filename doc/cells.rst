@@ -133,7 +133,7 @@ loss        29.2 to 40.8 uS   1.000             -0.47 to -0.84   275 to 369 nS
 input       3.26 to 4.76 uS   1.025 to 1.098    +1.30 to +2.13   90 to 151 nS
 ==========  ================  ================  ===============  ==================
 
-gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis takes the doublets' gm from the cells' own DC transfer (``python3 -m sulqa.char.shift``, below), so the AC figure here agrees with it to 0.05 %. The ideal-tail doublets of the pair study read 2 to 4 % lower, and an earlier analysis that took gm from them put f0 1.6 % too low. gm_in is still taken from the pair tables, 2.5 to 9.8 % under the cell. The output conductance per side is the g_ds of the plan's loss formula, and the gate-drain zero shows as the phase at 10.7 MHz.
+gm is least at ss_125 and greatest at ff_m40 for every part. The hand analysis takes the doublets' gm from the cells' own DC transfer (``python3 -m sulqa.char.shift``, below), so the AC figure here agrees with it to 0.05 %. The ideal-tail doublets of the pair study read 1.4 to 4.4 % lower, and an earlier analysis that took gm from them put f0 3 % too low. gm_in is still taken from the pair tables, 2.5 to 9.8 % under the cell. The output conductance per side is the g_ds of the plan's loss formula, and the gate-drain zero shows as the phase at 10.7 MHz.
 
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~

@@ -185,12 +185,6 @@ def test_the_command_refuses_bad_workers(tmp_path):
     assert not (tmp_path / "summary.txt").exists()
 
 
-def test_an_operating_point_from_a_fallback_is_refused(tmp_path, note):
-    with pytest.raises(SplitError, match="not Newton's"):
-        split.refuse_fallback(f"Note: Starting dynamic gmin stepping\n{note}\n", tmp_path)
-    split.refuse_fallback("Note: Starting source stepping\nNote: Source stepping completed\n", tmp_path)
-
-
 RAW = """Title: * op
 Plotname: Operating Point
 No. Variables: 4

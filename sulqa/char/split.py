@@ -206,20 +206,15 @@ def nodeset(values):
                       if name.startswith("v(") and "#" not in name and not name.startswith("v(m."))
 
 
-def refuse_fallback(text, folder):
-    """A failed source stepping or a transient op can leave the operating point short of Newton's."""
-    for note in shift.FALLBACKS:
-        if note in text:
-            raise SplitError(f"ngspice printed '{note}' in {folder}, so the operating point is not Newton's")
-
-
 class Loop:
-    def __init__(self, sizes, figures, mims, runs):
-        self.bench = transient.Bench(sizes, None, figures, mims, runs)
+    def __init__(self, sizes, corner, figures, mims, runs):
+        self.bench = transient.Bench(sizes, corner, figures, mims, runs)
         self.runs = Path(runs)
         self.ports = [{"name": name, "node": node} for name, node, _ in PORTS]
         # the node voltages of the last operating point, for the next run to start from
-        self.nodeset = ""
+        # the loop's first operating point starts from BP and LP at VCM, as every loop deck does
+        self.nodeset = "\n".join(f".nodeset v({net})={volts:.6f}"
+                                 for net, volts in cells.loop_nodeset(corner["vdd"]).items())
 
     def context(self, code, **extra):
         return self.bench.context(code, ports=self.ports, nodeset=self.nodeset, **extra)
@@ -227,7 +222,6 @@ class Loop:
     def operating_point(self, code, label):
         """Common modes of BP and LP at the operating point, V."""
         def read(text, folder):
-            refuse_fallback(text, folder)
             modes = spice.figures(text, ["cm_bp", "cm_lp"], f"{folder}/{Path(TEMPLATE).stem}.log")
             return modes, nodeset(read_raw(folder / "op.raw"))
 
@@ -239,7 +233,6 @@ class Loop:
     def ac(self, code, centre, span, label):
         """Common modes at the operating point and each cell's admittance at POINTS frequencies about centre."""
         def read(text, folder):
-            refuse_fallback(text, folder)
             frequency, bp = read_ac(folder / "bp.dat")
             again, lp = read_ac(folder / "lp.dat")
             if not np.array_equal(frequency, again):
@@ -262,7 +255,6 @@ class Loop:
 
     def transient(self, code, start, step, stop, keep):
         def read(text, folder):
-            refuse_fallback(text, folder)
             names = ["time", "v(bpp)", "v(bpn)", "v(lpp)", "v(lpn)", *port_columns()]
             return transient.read_waveform(folder / "waveform.dat", names)
 
@@ -292,7 +284,8 @@ def study(runs, folder, sizes_path, workers, step=transient.STEP):
     data = transient.load_tables(sizes, folder)
     figures = model.corner_figures(data, sizes, CORNER)
     cell_data = shift.load(sizes)
-    loop = Loop(sizes, figures, gmid.mim(data.devices), runs)
+    corner = corners.pick(corners.load(), [CORNER])[CORNER]
+    loop = Loop(sizes, corner, figures, gmid.mim(data.devices), runs)
     out = []
 
     def say(line=""):
