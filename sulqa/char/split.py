@@ -211,10 +211,11 @@ class Loop:
         self.bench = transient.Bench(sizes, corner, figures, mims, runs)
         self.runs = Path(runs)
         self.ports = [{"name": name, "node": node} for name, node, _ in PORTS]
-        # the node voltages of the last operating point, for the next run to start from
-        # the loop's first operating point starts from BP and LP at VCM, as every loop deck does
-        self.nodeset = "\n".join(f".nodeset v({net})={volts:.6f}"
-                                 for net, volts in cells.loop_nodeset(corner["vdd"]).items())
+        # Each operating point starts from BP and LP at VCM, as every loop deck does, and
+        # its node voltages are the nodeset of the runs at its code that follow it.
+        self.start = "\n".join(f".nodeset v({net})={volts:.6f}"
+                                for net, volts in cells.loop_nodeset(corner["vdd"]).items())
+        self.nodeset = self.start
 
     def context(self, code, **extra):
         return self.bench.context(code, ports=self.ports, nodeset=self.nodeset, **extra)
@@ -225,6 +226,7 @@ class Loop:
             modes = spice.figures(text, ["cm_bp", "cm_lp"], f"{folder}/{Path(TEMPLATE).stem}.log")
             return modes, nodeset(read_raw(folder / "op.raw"))
 
+        self.nodeset = self.start
         context = self.context(code, mode="op", raw="op.raw")
         modes, self.nodeset = spice.sweep(TEMPLATE, [CORNER], self.runs / label / "op", read, context=context,
                                           errors=(SplitError,))[CORNER]
