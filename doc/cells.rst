@@ -226,28 +226,30 @@ Three simplifications are left in the estimate. One Q unit stands for every unit
 Counted transient
 ~~~~~~~~~~~~~~~~~
 
-``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 15.6 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The AC runs set the same nodeset on BP and LP as the common-mode runs. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point (which needs no nodeset), and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
+``python3 -m sulqa.char.transient`` (``make char-transient``) checks the estimate with one transient of the cells at tt and 27 C. The loop holds gm_w1, gm_w2, gm_q, gm_in (its inputs at 0.9 V), the base cell, the first oscillating number of Q units, the bias cell and one cmfb per node. Ideal capacitors make up each node to the hand analysis's capacitance per side at F code 0, so f0 sits near 14.1 MHz. AC runs at neighbouring Q codes, each fitted by linear least squares to (b1 s + b0)/(s^2 + a1 s + a0), give f0 and the signed damping, and from them the first oscillating code n and its excess. The AC runs set the same nodeset on BP and LP as the common-mode runs. The transient starts from BP at the predicted amplitude and LP at zero, holding those nodes in its first op point (which needs no nodeset), and runs trapezoidal with a maximum step of 1 ns for 500 cycles. Its zero crossings are counted over the last 200 once the envelope holds, which here means that the mean cycle amplitude of the window's two halves differs by less than 0.2 %. An ideal two-transconductor loop at the same f0 and step gives the integration error, which is taken off the measured shift. The check passes when what is left is within 0.03 % of the estimate.
 
-The figures below come from the command of ``make char-transient`` run on 2026-12-21 with one worker (9 minutes), with the estimate as it now stands, and from one run of the same study with a maximum step of 0.5 ns, which is the reference for the 1 ns figure. The 0.5 ns run is made by calling ``sulqa.char.transient.study`` with ``step=transient.REFERENCE_STEP`` (8 minutes with one worker).
+The figures below come from the command of ``make char-transient`` run on 2026-12-21 with two workers (2 min 37 s), on the Q units and base as the arrays hold them and with the estimate as it now stands, and from one run of the same study with a maximum step of 0.5 ns, which is the reference for the 1 ns figure. The 0.5 ns run is made by calling ``sulqa.char.transient.study`` with ``step=transient.REFERENCE_STEP`` (4 min 16 s with one worker).
 
 ==================================  ===============  ================
 figure                              1 ns             0.5 ns reference
 ==================================  ===============  ================
-first oscillating code n, excess    12, 0.90 unit    12, 0.90 unit
-small-signal f0 at n                15.572923 MHz    15.572923 MHz
-predicted amplitude                 22.00 mV         22.00 mV
-settled amplitude in the window     22.22 mV         22.20 mV
-counted frequency                   15.560315 MHz    15.569594 MHz
-measured shift                      +0.0810 %        +0.0214 %
-integration error of the step       +0.0797 %        +0.0199 %
-measured less integration error     +0.0013 %        +0.0014 %
-estimate                            -0.0019 %        -0.0019 %
-difference                          +0.0031 %        +0.0033 %
+first oscillating code n, excess    11, 0.74 unit    11, 0.74 unit
+small-signal f0 at n                14.138777 MHz    14.138777 MHz
+predicted amplitude                 19.85 mV         19.85 mV
+settled amplitude in the window     19.86 mV         19.85 mV
+counted frequency                   14.129152 MHz    14.136051 MHz
+measured shift                      +0.0681 %        +0.0193 %
+integration error of the step       +0.0657 %        +0.0164 %
+measured less integration error     +0.0024 %        +0.0028 %
+estimate                            +0.0040 %        +0.0040 %
+difference                          -0.0016 %        -0.0012 %
 ==================================  ===============  ================
 
-The estimate's parts at n are +0.0223 % from the integrators' drop, +0.0165 % from the doublets' gate capacitance, -0.0356 % from the Q cells' capacitance and -0.0051 % from the damping. Every step in both count windows was exactly the maximum step, and each ideal loop's error agrees with the fixed-step formula 1 - (2/(w h)) atan(w h/2) to four digits.
+The estimate's parts at n are +0.0136 % from the integrators' drop, +0.0122 % from the doublets' gate capacitance, -0.0178 % from the Q cells' capacitance and -0.0039 % from the damping. Every step in both count windows was exactly the maximum step, and each ideal loop's error agrees with the fixed-step formula 1 - (2/(w h)) atan(w h/2) to four digits. The AC runs reach their op points by Newton from the nodeset, and f0 falls by 2.6 kHz from code 10 to code 11.
 
-Before the Q cells' capacitance and the damping were in the estimate, the same run gave +0.0352 % for it (+0.0196 % of drop and +0.0156 % of capacitance) and a difference of -0.0339 %, so the command exited 1. An earlier run, on the cells before the cmfb got its second diode and its shorter controlled devices, gave -0.028 % (code 12, 0.64 unit of excess). The attempts that found the missing terms follow, each with the run that made its figures.
+``python3 -m sulqa.char.split`` (below) run on the same loop on 2026-12-21 (4 min 27 s, two workers) puts the shift below f0 at +0.0035 % against the estimate's +0.0040 %, with the base cell giving -0.016 % and the eleven units -0.006 % on BP.
+
+The runs named in the rest of this section came before the units lost their dummies, on a bench whose BP carried 846 fF at 15.57 MHz. Before the Q cells' capacitance and the damping were in the estimate, that bench gave +0.0352 % for it (+0.0196 % of drop and +0.0156 % of capacitance) and a difference of -0.0339 %, so the command exited 1. An earlier run, on the cells before the cmfb got its second diode and its shorter controlled devices, gave -0.028 % (code 12, 0.64 unit of excess). The attempts that found the missing terms follow, each with the run that made its figures.
 
 Operating point. The study's AC runs use ngspice's default tolerances, and its f0 at codes 10, 11 and 12 came out 15.579149, 15.588037 and 15.572923 MHz, so code 11 sat 0.06 % above code 10 although every unit adds capacitance. Codes 10 and 12 fell back to a transient op. The Newton op of code 11, written out and set against the op point solved again at the tolerances below, sat 16 uV off on the IREF diode and 19 uV on LP's common mode, and the former moves every bias current. ``python3 -m sulqa.char.split`` solves the op again at reltol 1e-6, abstol 1e-15 and vntol 1e-9 with each node's two nets shorted, and then holds the nodes there for its AC runs. It gives 15.578430, 15.575336 and 15.572251 MHz, 3.1 kHz a code, and 0.893 unit of excess. At code 12 the study's f0 is 0.004 % high, which widens the gap rather than closing it. The same tolerances in the transient (the split's own run) count 15.560135 MHz against 15.560315 MHz, so the loop counts 0.0019 % above the tight f0.
 
@@ -280,7 +282,26 @@ The estimate as it was had +0.0352 % in all, against +0.0370 % for the first row
 
 Q cells alone. ``python3 -m sulqa.char.split --qcells`` drives the base cell and a unit across their outputs about 0.918 V, by a sine and by AC at each DC bias, and sets the effective capacitance of the AC figures against the change of the driven sine's fundamental (3 minutes). At 22 mV and 15.56 MHz the base cell falls by 0.276 fF driven and by 0.279 fF from AC at bias. Twelve units fall by 0.271 fF driven and by 0.348 fF from AC at bias, and at 3.89 MHz by 0.376 and 0.388 fF, so the units' fall depends on frequency. With the units' ten dummy devices taken out of their netlist (an option of the command at the time, now the units' own form), twelve units carry 13.5 fF (1.12 fF a unit, against 31.7 fF with the dummies) and fall by 0.126 fF driven and 0.130 fF from AC at bias. The base cell's part alone, 0.28 fF or 0.017 % of the frequency, stays whatever the unit's capacitance, so the missing term is not an effect of the units' dummies.
 
-Three things are still left. The estimate takes the units' fall from AC at 10.7 MHz, 0.36 fF for twelve units, which overstates it at the loop's 15.6 MHz by 0.05 fF (in the loop) to 0.09 fF (driven alone), up to 0.005 %, with the present units' dummies. It divides by the hand analysis's node capacitance, 915 fF on BP, where the bench has 846 fF because the hand analysis gives the base cell 46 units' capacitance (121 fF) and the cell has 52 fF. And the study's own AC fits run at ngspice's default tolerances, so its f0 can be off by up to 0.08 % at a code whose op point stops short.
+Two things are still left. The estimate takes the units' fall from AC at 10.7 MHz, which overstated it at the loop's 15.6 MHz on that bench by 0.05 to 0.09 fF for twelve units, up to 0.005 %. And its damping term takes LP's conductance from the hand analysis, where the cells gave two thirds of it, which makes the term up to 0.002 % too large. The node capacitance that the estimate divides by now comes from the same cells as the loop's (The loop against the analysis, below), and the study's AC runs no longer stop short of Newton's op point, since they set the loop nodeset.
+
+The loop against the analysis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hand analysis and the cells' own loop compute the same f0, so ``tests/test_f0_loop.py`` holds them together within 1 % at tt_27 and at the two ends of the F range, fs_125 (the least f0 at code 0) and sf_m40 (among the greatest at code 127). ``sulqa.char.transient.loop_f0`` takes the analysis's Q = 20 code at F code 0, makes up each node with capacitors for what the loop does not hold (the MIM, the F bank off, the trim, the load, the wiring and the sense estimate), fits an AC run of the loop as the counted transient does, and sets its f0 against the analysis's gm_w / sqrt(C_BP C_LP) at that code.
+
+The first version of this comparison, at code 12 and tt and 27 C, found the analysis 6.9 % below the loop. The analysis gave the base cell 46 times the capacitance of a drawn unit, whose dummies put four devices on OUTP and OUTN, and took gm from the ideal-tail doublets, 3 % under the cells. Both now come from the cells as the arrays hold them. With the MIM re-centred and one more base unit (Hand analysis, section Loss window and Q codes), a run on 2026-12-21 of ``loop_f0`` gives:
+
+=======  ======  =============  =============  =========  ===============  ===============
+corner   Q code  analysis f0    loop f0        error      1/Q, analysis    1/Q, loop
+=======  ======  =============  =============  =========  ===============  ===============
+tt_27    4       14.1514 MHz    14.1571 MHz    +0.04 %    0.0530           0.0498
+fs_125   6       11.5858 MHz    11.6214 MHz    +0.31 %    0.0522           0.0503
+sf_m40   2       16.0680 MHz    16.0298 MHz    -0.24 %    0.0505           0.0473
+ss_m40   3       15.6440 MHz    15.6725 MHz    +0.18 %    0.0506           0.0515
+ff_125   5       11.8680 MHz    11.8554 MHz    -0.11 %    0.0503           0.0465
+=======  ======  =============  =============  =========  ===============  ===============
+
+The damping agrees less well. At the Q = 20 code the loop's 1/Q is 2 % above to 8 % below the analysis's, so its Q reads up to 8 % higher. Two AC runs of the loop at codes 0 and 8 (2026-12-21) split this into D and the unit: the loop's D is 0.0817 against the analysis's 0.0840 at tt and 27 C and 0.0863 against 0.0883 at ff_125, and its unit 0.00796 against 0.00775 and 0.00796 against 0.00759, so the loop gives a little less loss and a unit 3 to 5 % larger than the unit's own AC run at 10.7 MHz. Q is measured per code by the qsweep bench on the biquad, so the analysis's Q only picks the code; this is named here and not mended.
 
 Drawing
 -------

@@ -24,7 +24,7 @@ The hand analysis, `make analysis` (`python3 -m sulqa.analysis`), prints every b
 
 Every generator of committed tables checks its options and reads its inputs before it changes any file. It writes its tables under temporary names and moves them into place only when the run has completed, so a run that exits 2 leaves the old tables as they were. A run that exits 1 on a missed limit has completed, and its tables are current. The ngspice runs go to folders under `build/run/`, and each holds a `.sulqa-run` file from the moment a run makes it. A run empties only such a folder, and only once its inputs are read, so a `--runs` that names a folder with other files in it fails with exit 2 and nothing in it is removed.
 
-`make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. The cells are simulated as the arrays hold them, so a Q unit and the base carry no dummies of their own. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
+`make char-cells` characterises the transconductors, the common-mode feedback, the bias cell and the Q cells from their templates at the fifteen corners, and the counted-frequency shift from them with 30 mismatch samples at tt (about 30 minutes with `WORKERS=6`, mostly the shift's mismatch samples), and writes the committed tables in `sulqa/char/tables/`. The cells are simulated as the arrays hold them, so a Q unit and the base carry no dummies of their own. `make char-transient` checks that shift with one counted transient of the integrator loop at tt (about 3 minutes), and `python3 -m sulqa.char.split` splits the same loop's counted shift by cell (about 5 minutes). doc/cells.rst gives the figures. Neither runs in CI.
 
 Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
 
