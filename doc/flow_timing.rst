@@ -126,6 +126,13 @@ which the 788 unit tests took 196 s. It ended in SIGNOFF OPEN. The
 characterisation of the cells is not run in CI. The tests read its committed
 tables and refuse them if they were made from other sizes.
 
+With the repairs of the table readers, the run folders and the runner, and
+with the test that holds the hand analysis's f0 to the cells' own loop at
+three corners (about 100 s of AC runs), the whole of ``bash .ci/run`` on a
+fresh clone of commit 229035d, run the same way on 2026-12-21, took 4 min
+12 s, of which the 1080 unit tests took 222 s. It ended in SIGNOFF OPEN, with
+the lock compared against the shared folder beside the clone.
+
 Cell characterisation
 ---------------------
 
@@ -139,6 +146,8 @@ command                            workers   wall clock
 ``python3 -m sulqa.char.shift``    6         5 min 43 s for the 15 corners and
                                              16 min 8 s for the 30 mismatch samples
 =================================  ========  ======================================
+
+On 2026-12-21, with the units as the arrays hold them and the Q cells' capacitance in the shift deck, on the same machine while other jobs ran: ``python3 -m sulqa.char.supply`` took 37 s with five workers, ``python3 -m sulqa.char.shift`` 12 min 51 s for the corners and 15 min 53 s for the samples with six, and ``python3 -m sulqa.char.cells`` 3 min 52 s with four.
 
 The loop runs of ``sulqa.char.cells`` give the Q bank and each F bank as one instance per state multiplied by its count. With every unit as an instance of its own, a loop run took several minutes, and a full run on two workers had not finished after 48 minutes.
 
