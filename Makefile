@@ -21,7 +21,7 @@ endif
 endif
 
 # every file made from the sizing file, which a failed build must not leave behind
-VIEWS = $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(cell).tcl $(BUILD)/mag/$(cell).mag \
+VIEWS = $(BUILD)/netlist/biquad.spice $(foreach cell,$(CELLS),$(BUILD)/netlist/$(cell).spice $(BUILD)/tcl/$(cell).tcl $(BUILD)/mag/$(cell).mag \
 	$(BUILD)/gds/$(cell).gds $(BUILD)/layout/$(cell).rings.json $(BUILD)/$(cell).magic.log)
 MAGICRC = sky130A/libs.tech/magic/sky130A.magicrc
 

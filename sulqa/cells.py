@@ -57,33 +57,92 @@ def lines(sizes):
 
 
 def bias_supply(sizes):
-    """Designed VDD current of the bias cell in uA, QTRIM at VSS.
+    """Designed VDD current of the bias cell in uA.
 
     The pfet master carries its fingers' share of IREF, every line its own
-    current, the Q-bank replica one unit, and the trim leg its full current,
-    which QTRIM only steers. The VCM divider's few nA are left out.
+    current and the Q-bank replica one unit. The VCM divider's few nA are left out.
     """
     bias = sizes["bias"]
     master = unit(sizes) * sizes["reference"]["p"]["fingers"]
-    return master + sum(line["current"] for line in lines(sizes)) + bias["qunit"] + bias["trim"]
+    return master + sum(line["current"] for line in lines(sizes)) + bias["qunit"]
 
 
 def bias_context(sizes):
-    bias = sizes["bias"]
     reference = sizes["reference"]
-    trim = sizes["trim"]
     return {
         "r": reference,
         "lines": lines(sizes),
         "master": leg(sizes, "n", unit(sizes) * reference["p"]["fingers"], "master"),
-        "trim_leg": leg(sizes, "p", bias["trim"], "trim"),
         "unit_tail": sizes["qunit"]["tail"],
         "unit_sources": finger(sizes["qunit"]["source"], 2),
         "unit_pair": finger(sizes["qunit"]["pair"], 2),
-        "trim_pair": finger(trim["pair"], 2 * trim["pair"]["fingers"]),
-        "trim_tail": trim["tail"],
-        "trim_sources": finger(trim["source"], 2 * trim["source"]["fingers"]),
     }
+
+
+def trim_context(sizes):
+    """The trim cell: its leg is two unit tails on NB, so its current is bias.trim at full scale."""
+    trim = sizes["trim"]
+    units = sizes["bias"]["trim"] / sizes["bias"]["qunit"]
+    if trim["tail"]["fingers"] != round(units) * sizes["qunit"]["tail"]["fingers"] \
+            or trim["tail"]["w"] / trim["tail"]["fingers"] != sizes["qunit"]["tail"]["w"] / sizes["qunit"]["tail"]["fingers"]:
+        raise CellError(f"trim.tail must be {units:g} unit tails to carry bias.trim from NB")
+    return {"t": trim, "steer": sizes["reference"]["steer"],
+            "sources": finger(trim["source"], 2 * trim["source"]["fingers"])}
+
+
+# banks
+
+Q_BITS = 5
+F_BITS = 7
+
+
+def group(size, units):
+    """Device entries of one group of units on shared nets, a unit's device scaled by each factor in units.
+
+    Units of one width are one entry of many fingers; a unit drawn at another
+    width (the doubled-unit fault) stays an entry of its own.
+    """
+    per_finger = pdk.to_nm(size["w"]) // size["fingers"]
+    entries = []
+    for factor in sorted(set(units)):
+        count = units.count(factor) * size["fingers"]
+        entries.append({"w": per_finger * factor * count / 1000, "l": size["l"], "fingers": count})
+    return entries
+
+
+def q_groups(sizes):
+    """Each bit of the Q bank: its units' width factors and its devices as group entries."""
+    found = []
+    for bit in range(Q_BITS):
+        units = [1] * 2 ** bit
+        found.append(bank_group(sizes["qunit"], bit, units))
+    return found
+
+
+def f_groups(sizes):
+    return [bank_group(sizes["funit"], bit, [1] * 2 ** bit) for bit in range(F_BITS)]
+
+
+def bank_group(unit_sizes, bit, units):
+    entry = {"bit": bit, "count": len(units), "units": units}
+    entry.update({device: group(size, units) for device, size in unit_sizes.items()})
+    return entry
+
+
+def mim_plates(sizes):
+    """The MIM plates of both nodes, each node's plates alternating between the senses of its pair."""
+    plates = []
+    for node in ("bp", "lp"):
+        entry = sizes["mim"][node]
+        if entry["fingers"] % 2:
+            raise CellError(f"mim.{node} has {entry['fingers']} plates; an even count is needed so that "
+                            "both nets carry the same bottom-plate load")
+        width = pdk.to_nm(entry["w"]) // entry["fingers"] / 1000
+        positive, negative = f"{node.upper()}P", f"{node.upper()}N"
+        for index in range(entry["fingers"]):
+            top, bottom = (positive, negative) if index % 2 == 0 else (negative, positive)
+            plates.append({"name": f"{node}{index}", "top": top, "bottom": bottom, "w": width, "l": entry["l"]})
+    return plates
 
 
 def render(cell, sizes, name=None):
@@ -101,6 +160,12 @@ def render(cell, sizes, name=None):
         return environment.get_template("cmfb.sp.j2").render(c=sizes["cmfb"])
     if cell == "bias":
         return environment.get_template("bias.sp.j2").render(**bias_context(sizes))
+    if cell == "trim":
+        return environment.get_template("trim.sp.j2").render(**trim_context(sizes))
+    if cell == "qbank":
+        return environment.get_template("qbank.sp.j2").render(groups=q_groups(sizes), driver=sizes["driver"])
+    if cell == "fbank":
+        return environment.get_template("fbank.sp.j2").render(groups=f_groups(sizes), driver=sizes["driver"])
     if cell in netlist.CELLS:
         # every simulated unit stands in an array, so none carries dummies of its own
         return netlist.render(cell, sizes, dummies=False)
@@ -112,6 +177,22 @@ def library(sizes):
     parts = [render("ota", sizes, name) for name in OTAS]
     parts += [render(cell, sizes) for cell in ("qbase", "cmfb", "bias", *netlist.CELLS)]
     return "\n".join(parts)
+
+
+BANK_CELLS = ("qbank", "trim", "fbank")
+
+
+def biquad(sizes):
+    """The whole biquad with every subcircuit it uses, as one netlist."""
+    parts = [render("ota", sizes, name) for name in OTAS]
+    parts += [render(cell, sizes) for cell in ("qbase", "cmfb", "bias", *BANK_CELLS)]
+    return netlist.environment().get_template("biquad.sp.j2").render(
+        library="\n".join(parts),
+        lines=[line["name"] for line in lines(sizes)],
+        f_pins=[f"F{bit}" for bit in range(F_BITS)],
+        q_pins=[f"Q{bit}" for bit in range(Q_BITS)],
+        plates=mim_plates(sizes),
+    )
 
 
 def loop_nodeset(vdd):

@@ -31,6 +31,7 @@ SUPPORT = {
     "cmfb": ("sense", "tail", "diode"),
     "control": ("integrator", "loss"),
     "reference": ("n", "p", "divider", "steer"),
+    "driver": ("n", "p"),
 }
 
 # Each output of these doublets has some of its load fingers on the node's
@@ -44,7 +45,7 @@ CURRENTS = ("iref", "integrator", "loss", "input", "qunit", "qbase", "trim", "cm
 
 # kit model of every device; the MIM plates are cap_mim_m3_1
 PFETS = {"qunit.source", "qunit.source_switch", "integrator.load", "loss.load", "input.load",
-         "qbase.source", "trim.source", "cmfb.diode", "reference.p", "reference.divider", "reference.steer",
+         "qbase.source", "trim.source", "cmfb.diode", "reference.p", "reference.divider", "driver.p",
          "control.integrator", "control.loss"}
 DEVICE_KEYS = ("w", "l", "fingers")
 
@@ -165,11 +166,12 @@ def check_currents(name, sizes):
 
 
 def mirror_lines(sizes):
-    """(line, [bias] key, divisor, what the divisor counts) of every mirror leg of the bias cell.
+    """(line, [bias] key, divisor, what the divisor counts) of every mirror leg from the reference.
 
     A leg carries bias[key] / divisor. The doublets' tail and load lines carry
     one finger's current of their part, the common-mode feedback line half a
-    node's current, and the Q-unit and trim legs their whole current.
+    node's current, and the Q-unit line and the trim cell's leg (unit tails on
+    NB) their whole current.
     """
     found = []
     for line, part in (("I", "integrator"), ("L", "loss"), ("N", "input")):

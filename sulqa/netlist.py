@@ -29,8 +29,12 @@ def render(cell, sizes, dummies=True):
     return template.render({CELLS[cell]: sizes[cell], "dummies": dummies})
 
 
+# the whole block, rendered from every cell's template by sulqa.cells
+BLOCK = "biquad"
+
+
 def paths(out):
-    return [Path(out) / f"{cell}.spice" for cell in CELLS]
+    return [Path(out) / f"{cell}.spice" for cell in (*CELLS, BLOCK)]
 
 
 def main(argv=None):
@@ -42,11 +46,13 @@ def main(argv=None):
     try:
         outputs.clear(out, paths(out))
         sizes = design.load(args.sizes)
-        texts = [render(cell, sizes) for cell in CELLS]
+        # sulqa.cells renders through this module, so it is imported here
+        from sulqa import cells
+        texts = [render(cell, sizes) for cell in CELLS] + [cells.biquad(sizes)]
         out.mkdir(parents=True, exist_ok=True)
         for path, text in zip(paths(out), texts):
             path.write_text(text)
-    except (outputs.OutputError, design.SizingError, jinja2.TemplateError, KeyError, OSError) as error:
+    except (outputs.OutputError, design.SizingError, jinja2.TemplateError, KeyError, OSError, ValueError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,8 +1,8 @@
-* bias: IREF mirrored to every tail and load line, the Q-bank and trim lines, and VCM
+* bias: IREF mirrored to every tail and load line and the Q-bank lines, and VCM
 {% import "devices.j2" as dev -%}
 {% set n = "sky130_fd_pr__nfet_01v8" -%}
 {% set p = "sky130_fd_pr__pfet_01v8" -%}
-.subckt bias VDD VSS IREF QTRIM VCM{% for line in lines %} {{ line.name }}{% endfor %} PB NBT PBT
+.subckt bias VDD VSS IREF VCM{% for line in lines %} {{ line.name }}{% endfor %} PB
 * IREF diode and the pfet master
 {{ dev.fet("Mref", n, "IREF", "IREF", "VSS", "VSS", r.n) }}
 {{ dev.fet("Mmaster", n, "PREF", "IREF", "VSS", "VSS", master) }}
@@ -24,15 +24,6 @@
 {{ dev.fet("Mrep", n, "TR", "NB", "VSS", "VSS", unit_tail) }}
 {{ dev.fet("Mrep_pair", n, "PB", "VCM", "TR", "VSS", unit_pair) }}
 {{ dev.fet("Md_PB", p, "PB", "PB", "VDD", "VDD", unit_sources) }}
-
-* trim current, steered by QTRIM between the trim diode and VSS
-{{ dev.fet("Mleg_trim", p, "ST", "PREF", "VDD", "VDD", trim_leg) }}
-{{ dev.fet("Mon", p, "NBT", "VCM", "ST", "VDD", r.steer) }}
-{{ dev.fet("Moff", p, "VSS", "QTRIM", "ST", "VDD", r.steer) }}
-{{ dev.fet("Md_NBT", n, "NBT", "NBT", "VSS", "VSS", trim_tail) }}
-{{ dev.fet("Mrep_trim", n, "TRT", "NBT", "VSS", "VSS", trim_tail) }}
-{{ dev.fet("Mrep_trim_pair", n, "PBT", "VCM", "TRT", "VSS", trim_pair) }}
-{{ dev.fet("Md_PBT", p, "PBT", "PBT", "VDD", "VDD", trim_sources) }}
 
 * VCM at half the supply, each pfet in a well at its own source
 {{ dev.fet("Mvt", p, "VCM", "VCM", "VDD", "VDD", r.divider) }}

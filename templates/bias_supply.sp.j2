@@ -5,8 +5,7 @@
 vdd vdd 0 {{ vdd }}
 viref ref 0 {{ vdd }}
 iref ref iref {{ iref }}u
-vqtrim qtrim 0 {{ qtrim }}
-xbias vdd 0 iref qtrim vcm{% for line in lines %} {{ line }}{% endfor %} pb nbt pbt bias
+xbias vdd 0 iref vcm{% for line in lines %} {{ line }}{% endfor %} pb bias
 .control
 set numdgt=8
 op

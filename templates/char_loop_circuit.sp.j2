@@ -10,7 +10,7 @@ vref ref 0 {{ vdd }}
 iref ref iref {{ iref }}u
 vin in 0 {{ hold }}
 
-xbias vdd 0 iref 0 vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb nbt pbt bias
+xbias vdd 0 iref vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb bias
 
 * integrators, BP to LP and LP back to BP inverted
 xw1 vdd 0 bpp bpn lpp lpn nb_i pb_i cmc_lp gm_w1

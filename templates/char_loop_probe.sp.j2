@@ -14,7 +14,7 @@ vref ref 0 {{ vdd }}
 iref ref iref {{ iref }}u
 vin in 0 {{ hold }}
 
-xbias vdd 0 iref 0 vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb nbt pbt bias
+xbias vdd 0 iref vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb bias
 
 * Each port meets its node through two 0 V ammeters; i(va_<port>p) is the
 * current drawn from the node's plus net.

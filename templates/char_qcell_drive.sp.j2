@@ -13,7 +13,7 @@ vref ref 0 {{ vdd }}
 iref ref iref {{ iref }}u
 ven en 0 {{ vdd }}
 venb enb 0 0
-xbias vdd 0 iref 0 vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb nbt pbt bias
+xbias vdd 0 iref vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb bias
 
 * outputs driven differentially about the common mode, through ammeters
 {% if mode == "tran" %}

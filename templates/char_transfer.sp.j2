@@ -20,8 +20,7 @@
 VDD VDD 0 {{ vdd }}
 VREF REF 0 1.8
 IREF REF IREF {{ iref }}
-VQTRIM QTRIM 0 0
-XBIAS VDD 0 IREF QTRIM VCM NB_I PB_I NB_L PB_L NB_N PB_N NB_C NB PB NBT PBT bias
+XBIAS VDD 0 IREF VCM NB_I PB_I NB_L PB_L NB_N PB_N NB_C NB PB bias
 
 * differential drive, about the input common mode for the transconductors
 VID VID 0 dc 0 ac 1

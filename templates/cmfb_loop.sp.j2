@@ -8,8 +8,7 @@
 vdd VDD 0 {{ vdd }}
 vref REF 0 {{ reference_supply }}
 iref REF IREF {{ iref }}u
-vqtrim QTRIM 0 0
-xbias VDD 0 IREF QTRIM VCM NB_I PB_I NB_L PB_L NB_N PB_N NB_C NB PB NBT PBT bias
+xbias VDD 0 IREF VCM NB_I PB_I NB_L PB_L NB_N PB_N NB_C NB PB bias
 
 * input at its common mode
 vinp INP 0 {{ input_cm }}

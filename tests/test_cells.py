@@ -33,8 +33,8 @@ def test_support_pins(cell, pins):
 def test_bias_pins_name_every_line():
     name, pins = subckt_pins(cells.render("bias", SIZES))
     assert name == "bias"
-    assert pins == ["VDD", "VSS", "IREF", "QTRIM", "VCM", "NB_I", "PB_I", "NB_L", "PB_L", "NB_N", "PB_N",
-                    "NB_C", "NB", "PB", "NBT", "PBT"]
+    assert pins == ["VDD", "VSS", "IREF", "VCM", "NB_I", "PB_I", "NB_L", "PB_L", "NB_N", "PB_N",
+                    "NB_C", "NB", "PB"]
 
 
 def test_fingers_are_written_as_m_devices_of_one_finger():
@@ -86,8 +86,8 @@ def test_line_of_many_fingers_is_accepted():
 
 
 def test_designed_bias_supply():
-    # master 1.1, lines 1.375 + 1.375 + 1.21 + 0.605 + 0.275 + 0.275 + 1.375 + 0.055, replica and trim
-    assert cells.bias_supply(SIZES) == pytest.approx(1.1 + 6.545 + 0.055 + 0.11)
+    # master 1.1, lines 1.375 + 1.375 + 1.21 + 0.605 + 0.275 + 0.275 + 1.375 + 0.055, and the replica
+    assert cells.bias_supply(SIZES) == pytest.approx(1.1 + 6.545 + 0.055)
 
 
 @pytest.mark.parametrize("cell, name", [("ota", "gm_x"), ("ota", None), ("mirror", None)])
@@ -109,7 +109,7 @@ def test_integrator_operating_point(tmp_path):
 vdd vdd 0 1.8
 vref ref 0 1.8
 iref ref iref 1u
-xbias vdd 0 iref 0 vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb nbt pbt bias
+xbias vdd 0 iref vcm nb_i pb_i nb_l pb_l nb_n pb_n nb_c nb pb bias
 vinp inp 0 0.9
 vinn inn 0 0.9
 xota vdd 0 inp inn outp outn nb_i pb_i cmc gm_w1

@@ -241,6 +241,8 @@ def vdd_currents(sizes, q_code):
         "gm_in": 2 * bias["input"],
         "base": bias["qbase"],
         "Q bank": q_code * bias["qunit"],
+        # the trim's leg runs whatever QTRIM is, through its steering pair
+        "trim leg": bias["trim"],
         "common-mode feedback": 2 * bias["cmfb"],
         "bias branches": bias_supply(sizes),
     }

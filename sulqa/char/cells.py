@@ -65,16 +65,10 @@ INSTANCES = {
     "bias": ("xbias", "bias"),
 }
 
-# Devices that are not meant to be saturated: the Q unit's bit switches sit in
-# triode, the trim's steering pair is a switch, and with QTRIM at VSS the trim
-# replica carries no current.
+# devices that are not meant to be saturated: the Q unit's bit switches sit in triode
 EXEMPT = {
     ("qunit", "Msw"): "switch",
     ("qunit", "Mpsw"): "switch",
-    ("bias", "Mon"): "switch",
-    ("bias", "Moff"): "switch",
-    ("bias", "Mrep_trim"): "off",
-    ("bias", "Mrep_trim_pair"): "off",
 }
 
 NODES = ("bp", "lp")
@@ -156,7 +150,7 @@ def branches(sizes):
     found = [("PREF", "xbias_mmaster", bias["iref"] * amps)]
     found += [(line["name"], f"xbias_mleg_{line['name'].lower()}", line["current"] * amps)
               for line in cells.lines(sizes)]
-    found += [("PB", "xbias_mrep", bias["qunit"] * amps), ("trim", "xbias_mleg_trim", bias["trim"] * amps)]
+    found.append(("PB", "xbias_mrep", bias["qunit"] * amps))
     for cell in ("gm_w1", "gm_w2", "gm_q", "gm_in"):
         part = cells.OTAS[cell]
         found.append((f"{cell} tail", f"{INSTANCES[cell][0]}_mta", bias[part] * amps))

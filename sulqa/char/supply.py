@@ -27,7 +27,7 @@ class SupplyError(ValueError):
 
 def context(sizes):
     return {"cells": cells.render("bias", sizes), "lines": [line["name"] for line in cells.lines(sizes)],
-            "iref": sizes["bias"]["iref"], "qtrim": 0}
+            "iref": sizes["bias"]["iref"]}
 
 
 def depends(sizes, names):
@@ -73,7 +73,7 @@ def main(argv=None):
         print(f"supply: {error}", file=sys.stderr)
         return 2
 
-    print(f"bias cell, QTRIM at VSS; designed VDD current {cells.bias_supply(sizes):.2f} uA")
+    print(f"bias cell; designed VDD current {cells.bias_supply(sizes):.2f} uA")
     print(f"{'corner':<8} {'VDD uA':>7} {'divider nA':>10} {'VCM mV':>8} {'error mV':>8}")
     for name, row in rows.items():
         mark = "" if row["pass"] else f"  over {VCM_TOLERANCE * 1e3:g} mV"
