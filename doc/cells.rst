@@ -83,14 +83,13 @@ CMC     output     gate of the controlled load fingers
 Bias
 ----
 
-``bias.sp.j2`` takes the reference current at IREF into an nfet diode and mirrors it to every line of the biquad. An nfet leg feeds a pfet master, from which pfet legs feed the nfet diodes of the tail lines. nfet legs from IREF sink the pfet diodes of the load lines. Each diode is one finger of the device it biases, at that finger's current. Every leg is a whole number of fingers of the IREF diode or the master, 55 nA a finger (``sulqa.cells.lines``), and a sizing file whose line currents are not whole numbers of fingers is refused. A first version scaled each leg's width to its current instead, and its narrow legs carried up to four times their share (the 0.44 um leg of the Q-bank line gave 220 nA for 55 nA), because a narrow device's threshold differs from a wide one's. The Q bank's pfet line PB is slaved to NB through a replica of one unit's tail and pair, the pair's gates at VCM, so that the replica tail sits at the same drain voltage as the units' tails. The trim current comes from its own leg and is steered by QTRIM through a pfet pair, into the trim's diode when QTRIM is high and into VSS when it is low, and the trim's pfet line is slaved to it the same way. VCM comes from two equal pfet diodes in series between VDD and VSS, each in a well at its own source, so that it sits at half the supply at every corner.
+``bias.sp.j2`` takes the reference current at IREF into an nfet diode and mirrors it to every line of the biquad. An nfet leg feeds a pfet master, from which pfet legs feed the nfet diodes of the tail lines. nfet legs from IREF sink the pfet diodes of the load lines. Each diode is one finger of the device it biases, at that finger's current. Every leg is a whole number of fingers of the IREF diode or the master, 55 nA a finger (``sulqa.cells.lines``), and a sizing file whose line currents are not whole numbers of fingers is refused. A first version scaled each leg's width to its current instead, and its narrow legs carried up to four times their share (the 0.44 um leg of the Q-bank line gave 220 nA for 55 nA), because a narrow device's threshold differs from a wide one's. The Q bank's pfet line PB is slaved to NB through a replica of one unit's tail and pair, the pair's gates at VCM, so that the replica tail sits at the same drain voltage as the units' tails. The trim has a cell of its own on NB and VCM (doc/biquad.rst). VCM comes from two equal pfet diodes in series between VDD and VSS, each in a well at its own source, so that it sits at half the supply at every corner.
 
 ======  =========  ==================================================
 pin     direction  description
 ======  =========  ==================================================
 IREF    input      reference current, sunk by the cell
-QTRIM   input      trim control, off at VSS, two units at VDD
-VCM     output     half the supply, for both cmfb cells
+VCM     output     half the supply, for both cmfb cells and the trim
 NB_I    output     integrator tails, 1.375 uA a finger
 PB_I    output     integrator fixed loads
 NB_L    output     gm_q tails
@@ -98,9 +97,7 @@ PB_L    output     gm_q fixed loads
 NB_N    output     gm_in tails
 PB_N    output     gm_in loads
 NB_C    output     tails of both cmfb cells
-NB, PB  output     Q bank and base cell
-NBT     output     trim tail
-PBT     output     trim sources
+NB, PB  output     Q bank, base cell and the trim's leg (NB)
 ======  =========  ==================================================
 
 Characterisation
