@@ -9,9 +9,12 @@
 {{ dev.fet("Moff", n, "VDD", "VCM", "CS", "VSS", steer, false) }}
 
 * The diode is both sources' worth, so each source carries half the steered
-* current; the replica hands the whole of it to the tail's diode.
+* current, and the replica hands the whole of it to the tail's diode. The
+* second nfet diode lifts the replica's drain near the sources' own, so that
+* the tail and the sources carry the same current.
 {{ dev.fet("Md_PT", p, "PT", "PT", "VDD", "VDD", sources, false) }}
-{{ dev.fet("Mrep", p, "NBT", "PT", "VDD", "VDD", sources, false) }}
+{{ dev.fet("Mrep", p, "RC", "PT", "VDD", "VDD", sources, false) }}
+{{ dev.fet("Mc", n, "RC", "RC", "NBT", "VSS", t.tail, false) }}
 {{ dev.fet("Md_NBT", n, "NBT", "NBT", "VSS", "VSS", t.tail, false) }}
 
 * trim pair, its tail and its sources
