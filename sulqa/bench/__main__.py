@@ -40,7 +40,7 @@ def setting(args):
         if not header.is_file():
             raise circuit.BenchError(f"no header file {header}")
         text = f'.include "{header.resolve()}"'
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+        vdd = args.vdd if args.vdd is not None else (os.environ.get("SIGNOFF_VDD") or None)
         if vdd is None:
             raise circuit.BenchError("a header needs --vdd or SIGNOFF_VDD")
         return args.corner or "signoff", text, float(vdd)
