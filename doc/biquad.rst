@@ -1,0 +1,203 @@
+The biquad schematic and its qsweep bench
+=========================================
+
+``build/netlist/biquad.spice`` holds the whole filter as one subcircuit,
+rendered by ``make netlist`` from ``templates/biquad.sp.j2`` and the cell
+templates it includes, all sized from ``design/biquad.toml``. It is the netlist
+that signoff simulates on the schematic until the layout exists.
+
+Top level
+---------
+
+====================  ===========================  ==========================================
+instance              cell                         connection
+====================  ===========================  ==========================================
+``xbias``             ``bias``                     IREF in, every bias line and VCM out
+``xw1``, ``xw2``      ``gm_w1``, ``gm_w2``         BP to LP, and LP back to BP inverted
+``xin``               ``gm_in``                    INP, INN to BP
+``xq``                ``gm_q``                     BP to BP, the linear loss
+``xbase``             ``qbase``                    always-on cross-coupled pair on BP
+``xqbank``            ``qbank``                    Q0 to Q4, 1 to 16 units on BP
+``xtrim``             ``trim``                     QTRIM, zero to two units on BP
+``xcmbp``, ``xcmlp``  ``cmfb``                     common mode of BP and of LP
+``xfbp``, ``xflp``    ``fbank``                    F0 to F6, the MOScap bank of each node
+``XCbp*``, ``XClp*``  ``cap_mim_m3_1``             fixed capacitors between the nets of a node
+====================  ===========================  ==========================================
+
+The ports are those of the specification: VDD, VSS, INP, INN, BPP, BPN, LPP,
+LPN, IREF, F0 to F6, Q0 to Q4 and QTRIM. The MIM capacitor of each node is two
+plates, one with its top on the P net and one with its top on the N net, so
+that both nets carry the same bottom-plate load (``sulqa.cells.mim_plates``
+refuses an odd plate count).
+
+Banks
+-----
+
+Each bit of the Q bank is one group of 2^k units on nets of its own
+(``TAIL``, ``TS`` and ``PS`` with the bit's number), so that a group is one
+device of many fingers for each of the unit's five devices. In weak inversion a
+group's conductance follows its total tail current however the current divides
+among its pairs, so nothing is lost by the sharing, and the simulator sees five
+devices a bit instead of five a unit. Each bit has a driver of two inverters
+(``[driver]`` in the sizing file): ENB is the code bit inverted and EN is ENB
+inverted, so a bit's tail switch and its pfet source switch open and close
+together. ``sulqa.cells.group`` writes units of one width as one entry, and a
+unit of another width as an entry of its own, which is how the doubled-unit
+fault below reaches the netlist.
+
+Each F bank is seven groups of 2^k MOScap pairs of ``funit``, every group on
+its own centre tap ``CT`` with one inverter from its code bit. A bit at 1.8 V
+pulls its tap to VSS, which turns its units on and lowers f0.
+
+Trim
+----
+
+``trim.sp.j2`` is the analog trim, a cross-coupled pair of the Q unit's kind at
+two units' width whose current QTRIM sets between zero and two units:
+
+* An nfet leg of two unit tails on NB sinks two units (110 nA) from node CS.
+* An nfet pair steers that current. Its QTRIM side draws it from the pfet diode
+  PT, and its other side, whose gate is at VCM, draws it from VDD. So the trim
+  is off with QTRIM at VSS, carries one unit with QTRIM at VCM, and two units
+  with QTRIM at VDD, as a share of IREF at every corner.
+* PT is as wide as both of the trim's pfet sources, so each source carries half
+  of the steered current. A pfet replica of PT feeds the nfet diode NBT of the
+  trim's tail, through a second nfet diode that lifts the replica's drain to
+  about the sources' level, so that the tail carries what the sources supply
+  and little current is left for the common-mode feedback.
+
+Two earlier trims failed on the schematic. A pfet pair that steered the leg
+against VCM inside the bias cell lost its headroom (its common source sat
+within 20 mV of VDD at tt 27 C) and gave 0.05 to 1.93 units at QTRIM = VDD. A
+single nfet gate driven by QTRIM gave two units, but its one-unit point ran
+from 0.93 to 1.40 V over the corners and its sources gave 5 to 9 % more current
+than its tail (doc/design_review.rst, review of the trim circuit). The trim now
+has a cell of its own, so the bias cell and the decks of ``make char-cells``
+no longer carry it.
+
+The qsweep bench
+----------------
+
+``python3 -m sulqa.bench qsweep`` loads the testbench
+``templates/bench_biquad.sp.j2`` with the biquad once into the ngspice shared
+library (``sulqa.bench.session``) and then changes the code, trim and drive
+sources between analyses. The testbench holds the ideal parts: VDD, IREF from
+its own 1.8 V supply, the input common mode at 0.9 V with the AC drive, the
+code and trim sources and the 20 fF loads. It sets a ``.nodeset`` of VDD/2 on
+BPP, BPN, LPP and LPN, and a run that reaches its operating point only by source
+stepping or a transient op fails. Gmin stepping is accepted.
+
+Every AC result near the peak is fitted to (b1 s + b0)/(s^2 + a1 s + a0) by
+Levy's method and three Sanathanan-Koerner passes (``sulqa.bench.fit``). The
+fit gives f0 and the signed damping 1/Q = a1/sqrt(a0), so an oscillating code
+shows as a negative 1/Q, and a fit whose relative residual is above 1 % fails
+the run. A sweep from 4 to 30 MHz at 400 points a decade finds the peak, and
+the fit runs on 41 points within 5 % of it, centred again when the fitted f0
+falls in the window's outer half.
+
+The bench then runs these steps:
+
+#. A binary search on the F code at Q code 0 finds the code whose f0 is nearest
+   10.7 MHz (f0 falls as the code rises), and the nearer of the last two codes
+   is kept.
+#. At that F code, Q codes from 0 up to the first oscillating code.
+#. At the stable code whose Q is nearest 20: the operating point's supply, and
+   the differential output at 10.7 MHz for a differential and for a
+   common-mode drive.
+#. At the same code, QTRIM at VSS, at VCM and 50 mV either side of it, and at
+   VDD.
+
+==========================  ================================================================
+figure                      meaning
+==========================  ================================================================
+``f_code``, ``f0_mhz``      the F code nearest 10.7 MHz and its f0 at Q code 0
+``q20_code``, ``q_near20``  the stable Q code whose Q is nearest 20, and that Q
+``q_step_ratio_min``        the least fall of 1/Q between adjacent codes, from code 0 to the
+                            first oscillating code, over the median fall
+``q_step_units_K``          the fall from code K-1 to code K over the median fall
+``osc_code``                the first oscillating Q code
+``osc_code_frac``           the code where 1/Q crosses zero, interpolated
+``q_code_f0_move_max_pct``  the largest f0 change of one Q code among the stable codes
+``idd_ua``                  VDD current plus IREF, as magnitudes, at the Q = 20 code
+``cmrr_db``                 differential over common-mode gain to the BP output at 10.7 MHz;
+                            a zero differential or common-mode gain fails the run
+``trim_falls``              1 when 1/Q falls by more than 1 % of a unit from each QTRIM
+                            point to the next
+``trim_step_units``         1/Q at QTRIM = VSS less 1/Q at QTRIM = VDD, over the median fall
+``bench_seconds``           the process's time from start to the last figure
+==========================  ================================================================
+
+The q_window, q_monotonic and supply rows read ``q_near20``,
+``q_step_ratio_min`` and ``idd_ua``. Our own goals in ``signoff/biquad.toml``
+hold ``trim_falls`` at 1 and ``trim_step_units`` between 1.8 and 2.2, the
+hand analysis's two units within 10 %.
+
+Results on the schematic
+------------------------
+
+Run: ``python3 -m sulqa.bench qsweep --corner C`` on the netlist of c54ab6c,
+each corner alone, two at a time.
+
+=======  ======  =======  ====  ========  ========  ========  ======  =====
+corner   F code  f0 MHz   code  Q         ratio     osc code  uA      trim
+=======  ======  =======  ====  ========  ========  ========  ======  =====
+tt_m40   104     10.696   3     19.42     0.9966    9.33      42.94   1.985
+tt_27    72      10.718   4     18.86     0.9962    10.66     44.30   2.034
+tt_125   27      10.702   5     18.99     0.9949    11.70     45.95   2.084
+ss_m40   102     10.683   4     21.07     0.9963    9.90      42.64   1.957
+ss_27    70      10.716   5     19.27     0.9956    11.63     44.03   2.013
+ss_125   25      10.707   6     19.02     0.9949    12.82     45.48   2.067
+ff_m40   106     10.710   3     20.09     0.9969    9.08      43.29   2.008
+ff_27    75      10.680   4     20.36     0.9965    10.09     44.64   2.052
+ff_125   29      10.695   5     20.90     0.9954    11.01     47.36   2.097
+sf_m40   105     10.716   2     18.76     0.9973    8.47      43.12   1.987
+sf_27    74      10.702   4     21.41     0.9971    9.80      44.50   2.036
+sf_125   29      10.689   5     21.38     0.9967    10.90     45.91   2.088
+fs_m40   102     10.716   4     19.75     0.9955    10.30     42.73   1.980
+fs_27    71      10.697   5     19.20     0.9955    11.62     44.15   2.030
+fs_125   25      10.716   6     19.56     0.9937    12.57     46.37   2.075
+=======  ======  =======  ====  ========  ========  ========  ======  =====
+
+The Q nearest 20 runs from 18.76 (sf_m40) to 21.41 (sf_27). One unit moves 1/Q
+by about 0.0085, so the code nearest Q = 20 can lie anywhere from Q = 18.4 to
+22.0, and the window is met by the unit's size rather than by margin. Every
+step of 1/Q is within 0.7 % of the median, the supply is at most 47.36 uA
+(ff_125) and the trim's range is 1.957 to 2.097 units. The largest f0 move of
+one Q code is 0.019 % (fs_125), under the hand analysis's 0.06 %. The
+common-mode rejection of the symmetric schematic reads 209 to 248 dB, which is
+the solver's rounding and says nothing about the circuit. Every operating point
+was reached by Newton, except at ff_125, where ngspice needed gmin stepping;
+that run took 80 s and the others 22 to 30 s.
+
+Fit against a plain sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_qsweep.py`` checks the fit against a second reading at tt_27. At
+the bench's F code, at Q code 0 and at the Q = 20 code, a plain AC sweep of
+4001 points over f0 +-15 % is read at its peak and at its 3 dB points. f0
+agrees within 0.5 % and Q within 5 %, which catches a factor of two in either
+and a damping of the wrong sign. The same file holds the bench's f0 to the hand
+analysis within 3 % (the analysis's 30 fF wiring estimate taken off both
+nodes), 1/Q at the Q = 20 code and the unit's step within 15 %, and the supply
+within 10 %.
+
+The doubled-unit fault
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/q_unit_double.patch`` draws one of the two units of bit 1 at
+twice the width, every device of it included, in ``sulqa.cells.q_groups``. The
+fault's build renders the netlist again, and it must fail q_monotonic. With
+the patch applied, qsweep gave these ratios (runs on c54ab6c):
+
+=======  ================  =================================
+corner   q_step_ratio_min  steps at codes 3 to 4 and 7 to 8
+=======  ================  =================================
+ss_m40   0.016             0.016 and 0.016 units
+fs_125   0.031             0.031 and 0.031 units
+tt_27    0.286             0.286 and 0.286 units
+=======  ================  =================================
+
+At tt_27 the doubled unit carries about 1.71 units, so the ratio passes the
+0.25 limit and the fault escapes that corner, as finding 36 of the shared
+review expects of a threshold shift with width in weak inversion. The row holds
+at every corner, so the fault is caught by the corners where it fails.

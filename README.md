@@ -28,13 +28,21 @@ Every generator of committed tables checks its options and reads its inputs befo
 
 Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngspice loading it and compares one AC result with and without `set skywaterpdk` and `set ng_nomodcheck` (doc/flow_timing.rst). `make compression` is the part of `make tables` that sweeps the Q pair and the doublets for the counted-frequency shift (doc/osc_compression.rst).
 
+## Benches of the biquad
+
+`make netlist` also renders the whole biquad, `build/netlist/biquad.spice`, and signoff runs its benches on it at the fifteen corners and on the 40 mismatch samples at tt until the layout exists. A bench can be run alone at a corner of the limits:
+
+    python3 -m sulqa.bench qsweep --corner tt_27
+
+It loads the circuit once into the ngspice shared library (`libngspice.so`, which comes with ngspice 45), works in `build/run/bench/qsweep/` and prints its figures as `name = number`. Under signoff it takes the corner's header, netlist, supply and run folder from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_DIR`. It exits 1 when a simulation, the fit or a figure fails, and 2 for a bench that is not built yet (fsweep, tune, msb and fosc). doc/biquad.rst describes the schematic, the bench and its figures.
+
 ## Required tools
 
 | tool | use |
 | --- | --- |
 | `signoff` | the sign-off command: DRC, LVS, extraction, the specification's benches and the planted faults |
 | Magic 8.3 | renders the generated Tcl to `.mag` and GDS |
-| netgen, KLayout, ngspice 45 | run by `signoff`; ngspice also by our own scripts |
+| netgen, KLayout, ngspice 45 | run by `signoff`; ngspice also by our own scripts, and its shared library `libngspice` by the benches |
 | sky130A under `$PDK_ROOT` | layers, rules and the models in `libs.tech/combined/sky130.lib.spice` |
 | Python 3.11 | numpy, scipy, sympy, jinja2, matplotlib, klayout and pytest |
 
@@ -50,7 +58,8 @@ Only a run of `signoff run signoff/biquad.toml` whose last line is `SIGNOFF PASS
 | `sulqa/layout/` | the Magic Tcl writer, the primitives `device`, `xcpair` and `guard_ring`, and the cells |
 | `sulqa/checks/` | our own layout checks (guard-ring continuity) |
 | `sulqa/analysis/` | the hand analysis, its table generators and the generated tables |
-| `sulqa/cells.py`, `sulqa/char/` | the cells' subcircuits from their templates, and their characterisation with its generated tables |
+| `sulqa/cells.py`, `sulqa/char/` | the cells' subcircuits from their templates, the whole biquad, and the cells' characterisation with its generated tables |
+| `sulqa/bench/` | the biquad's benches: the libngspice session, the peak fit, the figures and the qsweep bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the cells, and measurements of the flow |
