@@ -87,7 +87,8 @@ def trim_context(sizes):
             or trim["tail"]["w"] / trim["tail"]["fingers"] != sizes["qunit"]["tail"]["w"] / sizes["qunit"]["tail"]["fingers"]:
         raise CellError(f"trim.tail must be {units:g} unit tails to carry bias.trim from NB")
     return {"t": trim, "steer": sizes["reference"]["steer"],
-            "sources": finger(trim["source"], 2 * trim["source"]["fingers"])}
+            "sources": finger(trim["source"], 2 * trim["source"]["fingers"]),
+            "pair": finger(trim["pair"], 2 * trim["pair"]["fingers"])}
 
 
 # banks

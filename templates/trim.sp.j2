@@ -9,13 +9,16 @@
 {{ dev.fet("Moff", n, "VDD", "VCM", "CS", "VSS", steer, false) }}
 
 * The diode is both sources' worth, so each source carries half the steered
-* current, and the replica hands the whole of it to the tail's diode. The
-* second nfet diode lifts the replica's drain near the sources' own, so that
-* the tail and the sources carry the same current.
+* current, and the replica hands the whole of it to the tail's diode. That
+* diode takes its gate above a replica of the pair with its gates at VCM, so
+* that its drain sits where the tail's does; the nfet diode Mc lifts the
+* replica's drain near the sources' own. The tail then carries what the
+* sources supply at every corner.
 {{ dev.fet("Md_PT", p, "PT", "PT", "VDD", "VDD", sources, false) }}
 {{ dev.fet("Mrep", p, "RC", "PT", "VDD", "VDD", sources, false) }}
 {{ dev.fet("Mc", n, "RC", "RC", "NBT", "VSS", t.tail, false) }}
-{{ dev.fet("Md_NBT", n, "NBT", "NBT", "VSS", "VSS", t.tail, false) }}
+{{ dev.fet("Mrp", n, "NBT", "VCM", "RD", "VSS", pair, false) }}
+{{ dev.fet("Md_NBT", n, "RD", "NBT", "VSS", "VSS", t.tail, false) }}
 
 * trim pair, its tail and its sources
 {{ dev.pair("Mx", n, "OUTP", "OUTN", "OUTN", "OUTP", "TAIL", "VSS", t.pair, false) }}

@@ -192,6 +192,18 @@ def test_op_gives_every_vector_of_the_divider(tmp_path):
     assert values == pytest.approx({"in": 1.8, "mid": 1.2, "v1#branch": -6e-4})
 
 
+@pytest.mark.parametrize("net, fails", [("mid", False), ("nothere", True)])
+def test_nodeset_on_a_missing_net_fails(tmp_path, net, fails):
+    deck = DIVIDER.replace(".end", f".nodeset v({net})=1.0\n.end")
+    with Session(tmp_path / "run") as bench:
+        if fails:
+            with pytest.raises(SessionError, match="non-existent"):
+                bench.load(deck)
+        else:
+            bench.load(deck)
+            assert bench.op()["mid"] == pytest.approx(1.2)
+
+
 def test_alter_of_a_source_and_of_a_device(tmp_path):
     with Session(tmp_path / "run") as bench:
         bench.load(DIVIDER)

@@ -258,7 +258,7 @@ class Session:
                 raise SessionError(f"ngspice printed '{line.strip()}' on '{text}', so an operating point was not "
                                    f"reached by Newton or gmin stepping; the session is ended, see {self.log}")
         for index, line in enumerate(lines):
-            if check and (spice.ERROR.search(line) or NO_COMMAND.search(line)):
+            if check and (spice.ERROR.search(line) or NO_COMMAND.search(line) or spice.NO_NODE.search(line)):
                 # the lines after an error name the deck line and the cause
                 detail = " ".join(part.strip() for part in lines[index:index + 3])
                 raise SessionError(f"ngspice reported an error on '{text}': {detail}, see {self.log}")
