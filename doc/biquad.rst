@@ -62,9 +62,11 @@ two units' width whose current QTRIM sets between zero and two units:
   with QTRIM at VDD, as a share of IREF at every corner.
 * PT is as wide as both of the trim's pfet sources, so each source carries half
   of the steered current. A pfet replica of PT feeds the nfet diode NBT of the
-  trim's tail, through a second nfet diode that lifts the replica's drain to
-  about the sources' level, so that the tail carries what the sources supply
-  and little current is left for the common-mode feedback.
+  trim's tail. That diode takes its gate above a replica of the trim pair
+  whose gates sit at VCM, so its drain sits where the tail's drain does, and a
+  second nfet diode lifts the replica's drain to about the sources' level.
+  The tail then carries what the sources supply, and switching the trim moves
+  little current through the common-mode feedback.
 
 Two earlier trims failed on the schematic. A pfet pair that steered the leg
 against VCM inside the bias cell lost its headroom (its common source sat
@@ -135,39 +137,42 @@ hand analysis's two units within 10 %.
 Results on the schematic
 ------------------------
 
-Run: ``python3 -m sulqa.bench qsweep --corner C`` on the netlist of c54ab6c,
-each corner alone, two at a time.
+Run: ``python3 -m sulqa.bench qsweep --corner C`` on the netlist of 7f41903,
+each corner alone, five at a time.
 
 =======  ======  =======  ====  ========  ========  ========  ======  =====
 corner   F code  f0 MHz   code  Q         ratio     osc code  uA      trim
 =======  ======  =======  ====  ========  ========  ========  ======  =====
-tt_m40   104     10.696   3     19.42     0.9966    9.33      42.94   1.985
-tt_27    72      10.718   4     18.86     0.9962    10.66     44.30   2.034
-tt_125   27      10.702   5     18.99     0.9949    11.70     45.95   2.084
-ss_m40   102     10.683   4     21.07     0.9963    9.90      42.64   1.957
-ss_27    70      10.716   5     19.27     0.9956    11.63     44.03   2.013
-ss_125   25      10.707   6     19.02     0.9949    12.82     45.48   2.067
-ff_m40   106     10.710   3     20.09     0.9969    9.08      43.29   2.008
-ff_27    75      10.680   4     20.36     0.9965    10.09     44.64   2.052
-ff_125   29      10.695   5     20.90     0.9954    11.01     47.36   2.097
-sf_m40   105     10.716   2     18.76     0.9973    8.47      43.12   1.987
-sf_27    74      10.702   4     21.41     0.9971    9.80      44.50   2.036
-sf_125   29      10.689   5     21.38     0.9967    10.90     45.91   2.088
-fs_m40   102     10.716   4     19.75     0.9955    10.30     42.73   1.980
-fs_27    71      10.697   5     19.20     0.9955    11.62     44.15   2.030
-fs_125   25      10.716   6     19.56     0.9937    12.57     46.37   2.075
+tt_m40   104     10.696   3     19.42     0.9966    9.33      42.94   2.092
+tt_27    72      10.718   4     18.86     0.9963    10.66     44.30   2.101
+tt_125   27      10.702   5     18.99     0.9951    11.70     45.95   2.112
+ss_m40   102     10.683   4     21.07     0.9963    9.90      42.64   2.092
+ss_27    70      10.716   5     19.27     0.9956    11.63     44.03   2.101
+ss_125   25      10.707   6     19.02     0.9949    12.82     45.48   2.110
+ff_m40   106     10.710   3     20.09     0.9969    9.08      43.29   2.092
+ff_27    75      10.680   4     20.36     0.9965    10.09     44.64   2.101
+ff_125   29      10.695   5     20.90     0.9953    11.01     47.36   2.112
+sf_m40   105     10.716   2     18.76     0.9973    8.47      43.12   2.061
+sf_27    74      10.702   4     21.41     0.9971    9.80      44.50   2.075
+sf_125   29      10.689   5     21.38     0.9964    10.90     45.91   2.096
+fs_m40   102     10.716   4     19.75     0.9955    10.30     42.73   2.125
+fs_27    71      10.697   5     19.20     0.9955    11.62     44.15   2.127
+fs_125   25      10.716   6     19.56     0.9943    12.57     46.37   2.126
 =======  ======  =======  ====  ========  ========  ========  ======  =====
 
 The Q nearest 20 runs from 18.76 (sf_m40) to 21.41 (sf_27). One unit moves 1/Q
 by about 0.0085, so the code nearest Q = 20 can lie anywhere from Q = 18.4 to
 22.0, and the window is met by the unit's size rather than by margin. Every
-step of 1/Q is within 0.7 % of the median, the supply is at most 47.36 uA
-(ff_125) and the trim's range is 1.957 to 2.097 units. The largest f0 move of
-one Q code is 0.019 % (fs_125), under the hand analysis's 0.06 %. The
-common-mode rejection of the symmetric schematic reads 209 to 248 dB, which is
-the solver's rounding and says nothing about the circuit. Every operating point
-was reached by Newton, except at ff_125, where ngspice needed gmin stepping;
-that run took 80 s and the others 22 to 30 s.
+step of 1/Q is within 0.6 % of the median, the supply is at most 47.36 uA
+(ff_125) and the trim's range is 2.061 to 2.127 units. The trim sits about 5 %
+above two units because its leg's drain runs 0.2 to 0.5 V above the NB diode's
+when the trim is on, and the leg's output conductance adds that much current
+(finding T6 below). The largest f0 move of one Q code is 0.019 % (fs_125),
+under the hand analysis's 0.06 %. The common-mode rejection of the symmetric
+schematic reads 225 to 237 dB, which is the solver's rounding and says nothing
+about the circuit. Every operating point was reached by Newton, except at
+ff_125, where ngspice needed gmin stepping; that run took 104 s and the others
+28 to 36 s, with five corners running at once.
 
 Fit against a plain sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~

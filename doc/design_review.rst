@@ -161,9 +161,9 @@ Three cases were raised by reading the plan and the specification. Each was chec
      - tuning-model tests with a table whose threshold moves with F, when the model is built; pending row ``miss:review2_search_stops``
    * - 3
      - The analog trim is never switched on. Every binding row holds QTRIM at VSS and no bench, row or fault moves it, so a trim that adds nothing, or six units, passes LVS and every row. The case holds by reading the specification and the bench list.
-     - not built yet
-     - The qsweep bench prints the step of 1/Q from QTRIM at VSS to QTRIM at VDD, in Q units, at the Q = 20 setting, together with a check that 1/Q falls monotonically over a few QTRIM points. Our own row then asks for two units within a stated tolerance at every corner.
-     - the qsweep bench and its row, when built; pending row ``miss:review2_trim_never_on``
+     - closed on the schematic
+     - The qsweep bench prints the step of 1/Q from QTRIM at VSS to QTRIM at VDD, in Q units, at the Q = 20 setting, together with a check that 1/Q falls over five QTRIM points. Two goals of our own in ``signoff/biquad.toml`` hold the step at two units within the hand analysis's 10 % and the fall at every point, at every corner. The bench found the first trim broken (0.05 to 1.93 units), and the trim was drawn again (doc/biquad.rst); it now gives 2.061 to 2.127 units.
+     - ``python3 -m sulqa.bench qsweep`` (``trim_falls``, ``trim_step_units``) and the goals under ``signoff run``; ``tests/test_qsweep.py::test_trim_gives_two_units
 
 Review of the tuning changes
 ----------------------------
@@ -216,3 +216,44 @@ The fixes suggested for cases 1 and 2 change the tuning model and the landing bu
      - this page
 
 The reviewer found these parts sound: raising the Q code instead of stopping, finding the first oscillating code again before backing off (the landing 1/Q is then between one and two units, Q of about 59 to 118, which is stable), the bound on the Q search at code 31, the sign of the shift (the chip lands high), and checking the shift at every corner.
+
+Review of the trim cell
+-----------------------
+
+The trim was drawn three times. The first, a pfet pair steering its leg against VCM inside the bias cell, lost its headroom. The second passed the leg through one nfet gate driven by QTRIM, and a reviewer found two faults in it: its one-unit point ran from 0.93 to 1.40 V over the corners, so it was not a share of IREF set by QTRIM, and its pfet sources gave 5 to 9 % more current than its tail. That review's record is not kept here, only these two findings as the earlier closing note gives them. The third, the present cell, was given to a reviewer who had no part in it, with the specification, the trim's template, the rendered biquad and one testbench, and nothing else of the design. The reviewer ran ngspice on the fifteen corners, sweeps of QTRIM in 5 mV steps and 16 mismatch samples at tt 27 C, on the cell before the replica of the pair was added. Findings T4 to T8 are the reviewer's, with what we took from each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - failing case
+     - status
+     - what was done
+     - covered by
+   * - T4
+     - The sources carried more than the tail with QTRIM at VDD, by 6.6 nA (6.2 %) at fs -40 C and 5.8 nA at ss -40 C, because the tail's drain sat 0.1 to 0.3 V under its diode's. Under mismatch the difference had a sigma of 11.8 nA.
+     - mended at the corners
+     - The tail's diode now takes its gate above a replica of the pair with its gates at VCM, as the bias cell slaves PB. At fs -40 C the sources and the tail then carry 113.3 and 110.6 nA (2.5 %), at sf 125 C 121.1 and 120.7 nA, from an op of the biquad with QTRIM at VDD. The spread under mismatch was not measured again.
+     - ``miss:review4_trim_mismatch``
+   * - T5
+     - Under mismatch the trim's full scale ran from 1.71 to 2.68 units (sigma 12.7 %), because two more mirrors of minimum-width devices follow the leg.
+     - listed
+     - Not mended. The tail is the Q unit's own device, as the array needs, so its diode cannot grow without changing the ratio. The trim's binding use is at QTRIM = VSS, where it carries nothing.
+     - ``miss:review4_trim_mismatch``
+   * - T6
+     - The full scale was 2.05 to 2.13 units at the corners, because the leg's drain sits 0.2 to 0.5 V above the NB diode's when the trim is on.
+     - accepted
+     - The goal's bounds are the hand analysis's two units within 10 %, and the trim now gives 2.061 to 2.127 units. A cascode on the leg would need another bias line.
+     - the ``trim_step_units`` goal at every corner
+   * - T7
+     - With QTRIM between about 1.0 and 1.25 V the operating point needs gmin or source stepping, and at ss 125 C (1.07 V) and fs 27 C (1.08 V) a transient op.
+     - listed
+     - Not mended. Runs of our own show that the leg, the steering pair and the pfet diode alone, cut off from BP, already need gmin stepping at ss 125 C from 1.07 to 1.1 V. A nodeset on PT cured the hot corners and broke the cold ones (source stepping at sf 27 C with QTRIM at 0.95 V). The bench's QTRIM points (VSS, VCM and 50 mV either side, VDD) reach their op point by Newton at all fifteen corners; a sweep of QTRIM in 13 points found the source stepping again at 1.1 V at ss 125 C and fs 27 C.
+     - ``miss:review4_trim_mid_op``
+   * - T8
+     - The transfer is near a switch: 0.1 to 1.9 units between about 0.78 and 1.05 V, and under mismatch the one-unit point has a sigma of 19 mV.
+     - accepted
+     - The specification fixes the two ends only, so no row is broken. Set without a loop, QTRIM places the trim within about 0.2 units. The bench's middle points sit inside the transfer.
+     - this page
+
