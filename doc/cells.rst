@@ -115,7 +115,7 @@ command                            figures
                                    shift, at the corners and on 30 mismatch samples
 =================================  ==========================================================
 
-The figures below come from these commands run on 2026-12-20 on the committed sizes (the supply and cells runs with three workers, the shift run with six). The trim cell has no template yet, so it is missing from every bench, and no wiring capacitance is included.
+The figures below come from these commands run on 2026-12-20 on the committed sizes (the supply and cells runs with three workers, the shift run with six). All three were run again on 2026-12-21 after the trim left the bias cell for a cell of its own (doc/biquad.rst). Entry by entry, the new corner tables differ from the earlier ones by at most 0.6 % (the unity-gain frequency of BP's cmfb loop at sf_m40) apart from the bias cell's own supply, which lost the trim's 0.11 uA, so the corner figures quoted below were left as they were. The trim is in none of these decks, and no wiring capacitance is included.
 
 Transconductors
 ~~~~~~~~~~~~~~~
@@ -200,7 +200,7 @@ ff_m40      +0.001 to +0.031  0.026
 ff_125      -0.022 to -0.004  0.027
 ==========  ================  =================
 
-All figures are percent below the small-signal f0. Over the fifteen corners the shift runs from -0.023 to +0.032 %. The integrators' drop gives -0.012 to +0.044 % of it and the doublets' rising gate capacitance up to +0.015 %, while the Q cells' falling capacitance takes off 0.002 to 0.023 % and the damping 0.000 to 0.006 %. The Q cells settle at 6.3 to 9.0 mV for a tenth of a unit of excess and at 19.9 to 28.8 mV for a full unit. The count-target offset is +0.005 %, and the greatest spread about it is 0.028 % (sf_m40 and fs_125). The hand analysis now takes its shift from this estimate, so its landing sum holds the same spread, and with the 0.08 % kept for mismatch the sum is at most 0.350 % (ff_125) against 0.42 %, so every corner passes. These figures and those of the mismatch samples come from ``python3 -m sulqa.char.shift`` run on 2026-12-21 with six workers (29 minutes), with the Q units and the base as the arrays hold them and the Q cells' capacitance in the deck.
+All figures are percent below the small-signal f0. Over the fifteen corners the shift runs from -0.023 to +0.032 %. The integrators' drop gives -0.012 to +0.044 % of it and the doublets' rising gate capacitance up to +0.015 %, while the Q cells' falling capacitance takes off 0.002 to 0.023 % and the damping 0.000 to 0.006 %. The Q cells settle at 6.3 to 9.0 mV for a tenth of a unit of excess and at 19.9 to 28.8 mV for a full unit. The count-target offset is +0.005 %, and the greatest spread about it is 0.028 % (sf_m40 and fs_125). The hand analysis now takes its shift from this estimate, so its landing sum holds the same spread, and with the 0.08 % kept for mismatch the sum is at most 0.350 % (ff_125) against 0.42 %, so every corner passes. These figures and those of the mismatch samples come from ``python3 -m sulqa.char.shift`` run on 2026-12-21 with six workers (29 minutes), with the Q units and the base as the arrays hold them, the Q cells' capacitance in the deck and the bias cell without the trim.
 
 The units without dummies leave Newton short at a few points of this deck (near zero drive at fs and -40 C, and at -30 mV in the AC runs at ss and -40 C), where the dummies' junctions had held the unit's tail and source nodes with ngspice's gmin. The deck therefore sets ``rshunt`` to 1e12 ohm, the same 1e-12 S from every node to ground, and allows 500 Newton steps for its op points as for its sweep points. At fs and -40 C the shunt moved the transfers by under 6e-5 of each cell's largest current.
 
@@ -209,14 +209,14 @@ The same deck ran on the kit's mismatch section (``tt_mm``) at 27 C on 30 fixed 
 =========  ========  ========  ========  =====================
 excess     mean      sigma     3 sigma   range
 =========  ========  ========  ========  =====================
-0.1 unit   +0.002 %  0.005 %   0.015 %   -0.012 to +0.012 %
-0.25 unit  +0.007 %  0.013 %   0.038 %   -0.026 to +0.030 %
-0.5 unit   +0.017 %  0.025 %   0.076 %   -0.040 to +0.072 %
-0.75 unit  +0.032 %  0.038 %   0.115 %   -0.040 to +0.130 %
-1 unit     +0.051 %  0.052 %   0.157 %   -0.041 to +0.206 %
+0.1 unit   -0.000 %  0.005 %   0.014 %   -0.011 to +0.007 %
+0.25 unit  +0.001 %  0.012 %   0.036 %   -0.026 to +0.021 %
+0.5 unit   +0.005 %  0.024 %   0.073 %   -0.048 to +0.049 %
+0.75 unit  +0.012 %  0.037 %   0.112 %   -0.066 to +0.087 %
+1 unit     +0.023 %  0.051 %   0.153 %   -0.078 to +0.136 %
 =========  ========  ========  ========  =====================
 
-At one unit of excess, three sigma is 0.157 %, which misses the 0.08 % that the plan's landing budget keeps for mismatch, and ``sulqa.char.shift`` exits 1 for it. This is listed as a miss in ``signoff/pending``. The mean also moves up from the nominal +0.012 % to +0.051 %, which the count-target offset does not take out. Most of it is the integrators' own drop, because mismatch between a doublet's two pairs undoes the cancellation of the third-order term (gm_w1's balance point has a sigma of 1.94 mV). At tt and 27 C the other landing terms and the spread come to 0.213 %, so the landing error with three sigma of mismatch would be 0.370 % against the 0.5 % of the landing_f0 row. We have not sized the doublets up to close the gap. Three times their area at the same current would take their transition frequency (11.4 times f0 for gm_q's big device at tt and -40 C) well under the rule of ten, and three times the current would take the supply past 60 uA.
+At one unit of excess, three sigma is 0.153 %, which misses the 0.08 % that the plan's landing budget keeps for mismatch, and ``sulqa.char.shift`` exits 1 for it. This is listed as a miss in ``signoff/pending``. The mean also moves up from the nominal +0.012 % to +0.023 %, which the count-target offset does not take out. Most of it is the integrators' own drop, because mismatch between a doublet's two pairs undoes the cancellation of the third-order term (gm_w1's balance point has a sigma of 1.24 mV). At tt and 27 C the other landing terms and the spread come to 0.213 %, so the landing error with three sigma of mismatch would be 0.366 % against the 0.5 % of the landing_f0 row. The samples were drawn again on 2026-12-21 after the trim left the bias cell, which changes every draw after it (an earlier run gave 0.157 %). We have not sized the doublets up to close the gap. Three times their area at the same current would take their transition frequency (11.4 times f0 for gm_q's big device at tt and -40 C) well under the rule of ten, and three times the current would take the supply past 60 uA.
 
 Three simplifications are left in the estimate. One Q unit stands for every unit on, so on a sample the units share one draw, which overstates their part of the spread. gm_w2 is taken about its own balance point, although in the loop it also carries the DC current of the cells on BP. gm_in is not in the deck.
 
