@@ -133,6 +133,21 @@ fresh clone of commit 229035d, run the same way on 2026-12-21, took 4 min
 12 s, of which the 1080 unit tests took 222 s. It ended in SIGNOFF OPEN, with
 the lock compared against the shared folder beside the clone.
 
+The qsweep bench
+----------------
+
+``python3 -m sulqa.bench qsweep`` loads the schematic biquad once into
+libngspice and runs about 20 AC fits, one op point and two single-point AC
+runs on it. On 2026-12-21, on the netlist of 7f41903 and the eight-core
+machine with five corners running at once, one corner took 28 to 36 s
+(``bench_seconds``), and ff_125 took 104 s,
+because every op point there needs gmin stepping. Under signoff on the same
+machine the 40 mismatch samples at tt_27 took 18 to 40 s each, and five of them
+stopped on source stepping. The whole ``signoff run signoff/biquad.toml`` took
+8 min 7 s on eight cores: 289 s for the spec check (15 corners and 40 samples
+of qsweep) and 196 s for the faults, of which q_unit_double runs qsweep at the
+15 corners again.
+
 Cell characterisation
 ---------------------
 
@@ -147,7 +162,7 @@ command                            workers   wall clock
                                              16 min 8 s for the 30 mismatch samples
 =================================  ========  ======================================
 
-On 2026-12-21, with the units as the arrays hold them and the Q cells' capacitance in the shift deck, on the same machine while other jobs ran: ``python3 -m sulqa.char.supply`` took 37 s with five workers, ``python3 -m sulqa.char.shift`` 12 min 51 s for the corners and 15 min 53 s for the samples with six, and ``python3 -m sulqa.char.cells`` 3 min 52 s with four.
+On 2026-12-21, with the units as the arrays hold them and the Q cells' capacitance in the shift deck, on the same machine while other jobs ran: ``python3 -m sulqa.char.supply`` took 37 s with five workers, ``python3 -m sulqa.char.shift`` 12 min 51 s for the corners and 15 min 53 s for the samples with six, and ``python3 -m sulqa.char.cells`` 3 min 52 s with four. Run again later that day after the trim left the bias cell, while qsweep runs shared the machine: supply 23 s with six workers, shift 12 min 14 s for the corners and 17 min 3 s for the samples with six, and cells 2 min 54 s with six.
 
 The loop runs of ``sulqa.char.cells`` give the Q bank and each F bank as one instance per state multiplied by its count. With every unit as an instance of its own, a loop run took several minutes, and a full run on two workers had not finished after 48 minutes.
 
