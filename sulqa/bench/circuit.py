@@ -9,7 +9,6 @@ from sulqa.bench import fit as fitting
 
 TARGET = 10.7e6
 LOAD = "20f"
-NODES = ("bpp", "bpn", "lpp", "lpn")
 
 # The first sweep finds the peak anywhere the F codes can put it, and the fit
 # then runs on a window of +-5 % about it, recentred when the fitted f0 lands
@@ -28,11 +27,6 @@ def pins():
     return [f"F{bit}" for bit in range(cells.F_BITS)] + [f"Q{bit}" for bit in range(cells.Q_BITS)] + ["QTRIM"]
 
 
-def nodeset(vdd):
-    """BP and LP at the common mode their cmfb holds, which the biquad's op point needs to converge by Newton."""
-    return {net: vdd / 2 for net in NODES}
-
-
 def header(corner, limits=corners.LIMITS):
     """Model section and temperature of a corner of the limits, for a run outside signoff."""
     entry = corners.pick(corners.load(limits), [corner])[corner]
@@ -42,7 +36,7 @@ def header(corner, limits=corners.LIMITS):
 def deck(corner, header_text, netlist_path, vdd, iref):
     return netlist.environment().get_template("bench_biquad.sp.j2").render(
         corner=corner, header=header_text, netlist=str(Path(netlist_path).resolve()), vdd=vdd, iref=iref,
-        pins=pins(), load=LOAD, nodeset=nodeset(vdd))
+        pins=pins(), load=LOAD, nodeset=cells.loop_nodeset(vdd))
 
 
 class Biquad:
