@@ -82,9 +82,10 @@ def bias_context(sizes):
 def trim_context(sizes):
     """The trim cell: its leg is two unit tails on NB, so its current is bias.trim at full scale."""
     trim = sizes["trim"]
+    tail, unit_tail = trim["tail"], sizes["qunit"]["tail"]
     units = sizes["bias"]["trim"] / sizes["bias"]["qunit"]
-    if trim["tail"]["fingers"] != round(units) * sizes["qunit"]["tail"]["fingers"] \
-            or trim["tail"]["w"] / trim["tail"]["fingers"] != sizes["qunit"]["tail"]["w"] / sizes["qunit"]["tail"]["fingers"]:
+    if tail["fingers"] != round(units) * unit_tail["fingers"] or tail["l"] != unit_tail["l"] \
+            or pdk.to_nm(tail["w"]) // tail["fingers"] != pdk.to_nm(unit_tail["w"]) // unit_tail["fingers"]:
         raise CellError(f"trim.tail must be {units:g} unit tails to carry bias.trim from NB")
     return {"t": trim, "steer": sizes["reference"]["steer"],
             "sources": finger(trim["source"], 2 * trim["source"]["fingers"]),

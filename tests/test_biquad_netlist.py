@@ -65,9 +65,11 @@ def test_trim_leg_is_two_unit_tails_on_nb():
     assert multiplier(leg) * width(leg) == pytest.approx(2 * SIZES["qunit"]["tail"]["w"])
 
 
-def test_trim_refuses_a_tail_that_is_not_whole_units():
+@pytest.mark.parametrize("tail", [{"w": 1.26, "l": 4.0, "fingers": 3}, {"w": 0.84, "l": 6.0, "fingers": 2},
+                                  {"w": 1.0, "l": 4.0, "fingers": 2}])
+def test_trim_refuses_a_tail_that_is_not_whole_units(tail):
     sizes = design.load()
-    sizes["trim"]["tail"] = {"w": 1.26, "l": 4.0, "fingers": 3}
+    sizes["trim"]["tail"] = tail
     with pytest.raises(cells.CellError):
         cells.biquad(sizes)
 
