@@ -148,6 +148,13 @@ stopped on source stepping. The whole ``signoff run signoff/biquad.toml`` took
 of qsweep) and 196 s for the faults, of which q_unit_double runs qsweep at the
 15 corners again.
 
+The whole of ``bash .ci/run`` on a fresh clone of commit 4048603, with an
+empty HOME and ``taskset -c 0,1``, took 22 min 10 s on 2026-12-21. The 1313
+unit tests took 403 s, the spec check 567 s and the faults 343 s, and the run
+ended in SIGNOFF OPEN. That is well inside the 50 minutes the plan allows
+before raising a conflict. The fsweep, msb, fosc and tune benches and the
+layout's extraction are not in it yet.
+
 Cell characterisation
 ---------------------
 
