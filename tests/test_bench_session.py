@@ -293,3 +293,27 @@ def test_failed_init_fails_and_frees_the_library(tmp_path, monkeypatch):
     monkeypatch.undo()
     with Session(tmp_path / "next") as bench:
         bench.load(DIVIDER)
+
+
+def test_tran_of_an_rc_charges_with_its_time_constant(tmp_path):
+    deck = """rc step
+v1 in 0 pulse(0 1 0 1n 1n 1 2)
+r1 in out 1k
+c1 out 0 1n
+.end
+"""
+    with Session(tmp_path / "run") as bench:
+        bench.load(deck)
+        time, waves = bench.tran(1e-8, 5e-6, ["out"], max_step=1e-8)
+    tau = 1e3 * 1e-9
+    index = int(np.argmin(np.abs(time - tau)))
+    assert waves["out"][index] == pytest.approx(1 - math.exp(-(time[index] - 1e-9) / tau), abs=0.01)
+    assert waves["out"][-1] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("step, stop, start", [(0, 1e-6, 0), (1e-6, 1e-7, 0), (1e-9, 1e-6, 2e-6)])
+def test_tran_arguments_are_checked(tmp_path, step, stop, start):
+    with Session(tmp_path / "run") as bench:
+        bench.load(DIVIDER)
+        with pytest.raises(SessionError):
+            bench.tran(step, stop, ["mid"], start=start)

@@ -403,3 +403,36 @@ class Session:
                                    "or a value that is not finite")
             responses[name] = data
         return frequency, responses
+
+    def tran(self, step, stop, vectors, start=0.0, max_step=None, uic=False):
+        """tran step stop [start [max_step]] [uic]; the time points and each named vector (real)."""
+        step = number(step, "tran step")
+        stop = number(stop, "tran stop")
+        start = number(start, "tran start")
+        if not 0 < step < stop or not 0 <= start < stop:
+            raise SessionError(f"tran needs 0 < step < stop and 0 <= start < stop, not {step:g}, {stop:g}, {start:g}")
+        text = f"tran {step:.12g} {stop:.12g} {start:.12g}"
+        if max_step is not None:
+            max_step = number(max_step, "tran max_step")
+            if not max_step > 0:
+                raise SessionError(f"tran max_step must be positive, not {max_step:g}")
+            text += f" {max_step:.12g}"
+        if uic:
+            text += " uic"
+        if isinstance(vectors, str):
+            vectors = [vectors]
+        for name in vectors:
+            if not isinstance(name, str) or not VECTOR.fullmatch(name):
+                raise SessionError(f"{name!r} is not a node voltage or branch current name")
+        self._analysis(text, "tran")
+        time = self.vector("time").real
+        if time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+            raise SessionError("tran time points are missing, not finite or not rising")
+        waves = {}
+        for name in vectors:
+            data = self.vector(name)
+            if np.iscomplexobj(data) or data.shape != time.shape or not np.all(np.isfinite(data)):
+                raise SessionError(f"tran vector {name} has {data.size} values for {time.size} time points "
+                                   "or a value that is not finite or real")
+            waves[name] = data
+        return time, waves
