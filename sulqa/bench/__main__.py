@@ -12,9 +12,10 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from sulqa import corners, design, spice  # noqa: E402
 from sulqa.bench import circuit, figures, fit, qsweep  # noqa: E402
 from sulqa.bench import session as sessions  # noqa: E402
+from sulqa.bench import fosc  # noqa: E402
 
 BENCHES = ("qsweep", "fsweep", "tune", "msb", "fosc")
-BUILT = {"qsweep": qsweep.run}
+BUILT = {"qsweep": qsweep.run, "fosc": fosc.run}
 
 
 def arguments(argv):
