@@ -5,8 +5,8 @@ import time
 
 import numpy as np
 
-from sulqa import corners, design
-from sulqa.analysis import model, tables
+from sulqa import compression, corners, design
+from sulqa.analysis import gmid, model, stacks, tables
 from sulqa.bench import figures, qsweep
 from sulqa.bench import session as sessions
 from sulqa.bench.circuit import BenchError, Biquad, search_f
@@ -16,7 +16,7 @@ STEP = transient.STEP
 TOLERANCE = transient.TOLERANCE
 HOLDS = transient.HOLDS
 NETS = ("bpp", "bpn", "lpp", "lpn")
-TITLE = "* biquad testbench, corner "
+TITLE = "* biquad testbench, corner"
 TRANSIENT = "transient"
 
 # The run starts on the predicted limit cycle, so only the envelope's
@@ -32,9 +32,10 @@ START_SLACK = 0.01
 def corner_of(deck_text):
     """The corner named in the testbench's title line."""
     title = deck_text.partition("\n")[0].strip()
-    if not title.startswith(TITLE.strip()) or not title[len(TITLE.strip()):].strip():
+    name = title[len(TITLE):].strip() if title.startswith(TITLE) else ""
+    if not name:
         raise BenchError(f"the deck's title {title!r} names no corner")
-    return title[len(TITLE.strip()):].strip()
+    return name
 
 
 def excess_units(points):
@@ -158,7 +159,8 @@ def tables_of(corner):
     try:
         found = model.load(sizes)
         return model.corner_figures(found, sizes, corner), found.cells
-    except (shift.ShiftError, tables.TableError, model.ModelError) as error:
+    except (shift.ShiftError, tables.TableError, model.ModelError, compression.CompressionError, gmid.GmidError,
+            stacks.StackError) as error:
         raise BenchError(f"the estimate's tables: {error}") from None
 
 
@@ -166,8 +168,7 @@ def transient_session(session, deck_text):
     """A fresh session in a folder beside the bench's log, with the deck and its start loaded.
 
     We close the bench's own session first, because a second source of the
-    biquad into a live session takes about three times as long as a first
-    load (37 s against 15 s at tt_27).
+    biquad into a live session took 37 s at tt_27, where a first load took 15 s.
     """
     folder = session.folder / TRANSIENT
     session.close()
