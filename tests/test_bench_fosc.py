@@ -92,10 +92,10 @@ def test_start_at_the_ic_is_accepted():
 
 @pytest.mark.parametrize("factor", [1 + 1.1 * fosc.START_SLACK, 1 - 1.1 * fosc.START_SLACK, 0.0])
 def test_start_off_the_ic_fails(factor):
-    # a start of zero is a run that ignored its .ic
+    # a start at zero is a run that ignored its .ic
     _, bp = cosine(F0, cycles=3)
     with pytest.raises(BenchError, match="starts at"):
-        fosc.started_at(bp, 0.0134 / factor if factor else 0.0134 * 1e6)
+        fosc.started_at(bp * factor, 0.0134)
 
 
 @pytest.mark.parametrize("bp", [[], [0.0134], [0.0134, math.nan, 0.0]])
@@ -327,6 +327,15 @@ def test_run_of_an_unknown_corner_fails(tmp_path):
     (tmp_path / sessions.DECK).write_text(deck("signoff"))
     with pytest.raises(BenchError, match="no corner 'signoff'"):
         fosc.run(FakeBiquad(session))
+
+
+# the command
+
+def test_bench_of_an_unknown_corner_fails(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "sulqa.bench", "fosc", "--corner", "nokit_27", "--runs",
+                             str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "bench fosc:" in result.stderr
 
 
 # the bench at tt_27
