@@ -1,5 +1,5 @@
-The biquad schematic and its qsweep bench
-=========================================
+The biquad schematic and its benches
+====================================
 
 ``build/netlist/biquad.spice`` holds the whole filter as one subcircuit,
 rendered by ``make netlist`` from ``templates/biquad.sp.j2`` and the cell
@@ -206,3 +206,48 @@ At tt_27 the doubled unit carries about 1.71 units, so the ratio passes the
 0.25 limit and the fault escapes that corner, as finding 36 of the shared
 review expects of a threshold shift with width in weak inversion. The row holds
 at every corner, so the fault is caught by the corners where it fails.
+
+The fsweep bench
+----------------
+
+``python3 -m sulqa.bench fsweep`` loads the same testbench as qsweep and
+measures f0 at every F code, at the Q setting the filter is used at. It runs
+these steps:
+
+#. At F code 64, the middle of the bank, Q codes from 0 up to the first
+   oscillating code (``sulqa.bench.qsweep.sweep_q``), and the stable code whose
+   Q is nearest 20 is kept.
+#. At that Q code, F code 0 is fitted after the 4 to 30 MHz search sweep.
+#. Every later F code is fitted in a window of +-5 % about the previous code's
+   f0, without a search. f0 falls by about 0.5 % a code, so the new peak
+   lies well inside the window. A fit that lands in the window's outer half is
+   centred again on its own f0, at most twice, and a fit that still leaves
+   fails the run.
+
+One AC run of 41 points is then made for each code, and the operating point
+of each run costs more than the points do, so the sweep of 128 codes takes
+about as long as 128 operating points. The window also follows a code that
+raises f0, because the fit gives f0 from the skirt of the peak and the
+window is then centred on it. The dropped-bit fault below makes f0 jump up by
+24 % from code 63 to 64, and the sweep follows it with one extra run.
+
+========================  ==============================================================
+figure                    meaning
+========================  ==============================================================
+``f0_err_pct``            distance of the f0 nearest 10.7 MHz from 10.7 MHz, in % of
+                          10.7 MHz
+``f_step_max_pct``        the largest f0 step between adjacent codes, as a magnitude in %
+                          of the lower f0 of the pair, so a rising step counts too
+``f_code_nearest``        the F code whose f0 is nearest 10.7 MHz, the lower on a tie
+``q20_code``              the Q code nearest Q = 20 at F code 64
+``f0_code0_mhz``          f0 of F code 0
+``f0_code127_mhz``        f0 of F code 127
+``bench_seconds``         the process's time from start to the last figure
+========================  ==============================================================
+
+The f0_reach and f_step rows read ``f0_err_pct`` and ``f_step_max_pct``.
+``tests/test_fsweep.py`` holds the windowed f0 at codes 0 and 127 to the peak
+of a plain 4001-point AC sweep over f0 +-15 % within 0.5 %, and the f0 of the
+nearest code to the binary search of qsweep (``search_f``) at the same Q code
+within 0.1 %. The window logic and the figures are tested on a synthetic
+biquad and on lists.

@@ -10,11 +10,11 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from sulqa import corners, design, spice  # noqa: E402
-from sulqa.bench import circuit, figures, fit, qsweep  # noqa: E402
+from sulqa.bench import circuit, figures, fit, fsweep, qsweep  # noqa: E402
 from sulqa.bench import session as sessions  # noqa: E402
 
 BENCHES = ("qsweep", "fsweep", "tune", "msb", "fosc")
-BUILT = {"qsweep": qsweep.run}
+BUILT = {"qsweep": qsweep.run, "fsweep": fsweep.run}
 
 
 def arguments(argv):

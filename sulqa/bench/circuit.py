@@ -68,8 +68,8 @@ class Biquad:
         frequency, vectors = self.session.ac(kind, points, start, stop, ["bpp", "bpn"])
         return np.asarray(frequency, dtype=float), np.asarray(vectors["bpp"]) - np.asarray(vectors["bpn"])
 
-    def response(self):
-        """The fit of the BP response near its peak, at the codes and trim set now."""
+    def search(self):
+        """Frequency of the largest BP gain in the search sweep."""
         start, stop, points = SEARCH
         frequency, gain = self.output("dec", points, start, stop)
         if not np.all(np.isfinite(gain)) or not len(gain):
@@ -78,7 +78,18 @@ class Biquad:
         if peak in (0, len(gain) - 1):
             raise BenchError(f"BP peaks at the edge of {start / 1e6:g} to {stop / 1e6:g} MHz "
                              f"({frequency[peak] / 1e6:.4g} MHz)")
-        centre = frequency[peak]
+        return frequency[peak]
+
+    def response(self, centre=None):
+        """The fit of the BP response near its peak, at the codes and trim set now.
+
+        Without a centre the search sweep finds the peak first. A centre in Hz
+        skips the search and places the first window there.
+        """
+        if centre is None:
+            centre = self.search()
+        elif isinstance(centre, bool) or not isinstance(centre, (int, float)) or not 0 < centre < np.inf:
+            raise BenchError(f"window centre {centre!r} is not a positive frequency")
         for _ in range(RECENTRES + 1):
             frequency, gain = self.output("lin", WINDOW_POINTS, centre * (1 - WINDOW), centre * (1 + WINDOW))
             result = fitting.fit(frequency, gain)

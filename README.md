@@ -34,7 +34,7 @@ Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngs
 
     python3 -m sulqa.bench qsweep --corner tt_27
 
-It loads the circuit once into the ngspice shared library (`libngspice.so`, which comes with ngspice 45), works in `build/run/bench/qsweep/` and prints its figures as `name = number`. Under signoff it takes the corner's header, netlist, supply and run folder from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_DIR`. It exits 1 when a simulation, the fit or a figure fails, and 2 for a bench that is not built yet (fsweep, tune, msb and fosc). doc/biquad.rst describes the schematic, the bench and its figures.
+It loads the circuit once into the ngspice shared library (`libngspice.so`, which comes with ngspice 45), works in `build/run/bench/qsweep/` and prints its figures as `name = number`. Under signoff it takes the corner's header, netlist, supply and run folder from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_DIR`. It exits 1 when a simulation, the fit or a figure fails, and 2 for a bench that is not built yet (tune, msb and fosc). doc/biquad.rst describes the schematic, the qsweep and fsweep benches and their figures.
 
 ## Required tools
 
