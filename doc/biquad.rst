@@ -251,3 +251,62 @@ of a plain 4001-point AC sweep over f0 +-15 % within 0.5 %, and the f0 of the
 nearest code to the binary search of qsweep (``search_f``) at the same Q code
 within 0.1 %. The window logic and the figures are tested on a synthetic
 biquad and on lists.
+
+Results of fsweep on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``python3 -m sulqa.bench fsweep --corner C`` on the netlist of 19065cd,
+two corners at a time, each pinned to one core, while other jobs shared the
+machine.
+
+=======  =======  ==========  ===========  ====  ===========  =============  =======
+corner   F code   f0 err %    max step %   Q20   code 0 MHz   code 127 MHz   seconds
+=======  =======  ==========  ===========  ====  ===========  =============  =======
+tt_m40   104      0.082       0.515        3     16.410       9.926          63
+tt_27    72       0.106       0.512        4     14.648       8.887          51
+tt_125   27       0.068       0.506        5     12.151       7.404          33
+ss_m40   101      0.135       0.510        3     16.216       9.854          37
+ss_27    70       0.070       0.505        5     14.486       8.832          36
+ss_125   25       0.043       0.500        6     12.029       7.365          37
+ff_m40   106      0.048       0.521        3     16.603       10.001         32
+ff_27    74       0.128       0.517        4     14.805       8.944          41
+ff_125   29       0.131       0.511        5     12.269       7.442          191
+sf_m40   105      0.117       0.523        2     16.585       9.973          40
+sf_27    74       0.028       0.520        3     14.804       8.924          49
+sf_125   29       0.179       0.514        5     12.271       7.428          45
+fs_m40   102      0.090       0.507        4     16.232       9.885          40
+fs_27    71       0.105       0.501        5     14.490       8.856          36
+fs_125   25       0.033       0.497        6     12.030       7.382          41
+=======  =======  ==========  ===========  ====  ===========  =============  =======
+
+The worst f0 error is 0.179 % (sf_125) and the largest step 0.523 %
+(sf_m40), so both rows are met with margin. The nearest F code is the one
+in qsweep's table at 13 corners and one code lower at ss_m40 and ff_27 (that
+table was taken at Q code 0 on an earlier netlist). A run takes
+32 to 63 s, except at ff_125, where every operating point of the run needs
+gmin stepping (155 of them) and the run takes 191 s.
+
+The dropped-bit fault
+~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/f_bit_drop.patch`` ties the input of the F6 inverter of
+``fbank.sp.j2`` to VDD, so the centre tap of the 64-unit group sits at VSS
+and its units stay on at every code. Codes 0 to 63 then give the f0 of codes
+64 to 127. The fault's build renders the netlist again, and it must fail
+f0_reach. With the patch applied, fsweep gave:
+
+=======  ==========  ===========  ===========
+corner   f0 err %    max step %   code 0 MHz
+=======  ==========  ===========  ===========
+tt_125   14.18       24.04        9.183
+ss_125   14.78       23.81        9.119
+ff_125   13.58       24.25        9.246
+sf_125   13.68       24.34        9.236
+fs_125   14.65       23.71        9.132
+=======  ==========  ===========  ===========
+
+At the 125 C corners the highest f0 left is below 10.7 MHz, so the fault
+fails f0_reach there. At 27 C and -40 C the upper half of the bank still
+reaches 10.7 MHz, so f0_err_pct is the same as on the clean netlist and the
+fault escapes those corners. f_step_max_pct reads 23.7 to 24.7 % at every
+corner, because f0 jumps up from code 63 to 64.
