@@ -20,6 +20,11 @@ v{{ pin | lower }} {{ pin | lower }} 0 0
 
 xdut vdd 0 inp inn bpp bpn lpp lpn iref {{ pins | join(" ") | lower }} biquad
 
+* Noise currents across each node's pair, off until a bench sets them. A zero
+* step keeps them from breaking the transient.
+inbp bpn bpp dc 0 ac 0 trnoise(0 0 0 0)
+inlp lpn lpp dc 0 ac 0 trnoise(0 0 0 0)
+
 * loads
 {% for net in ("bpp", "bpn", "lpp", "lpn") %}
 cl_{{ net }} {{ net }} 0 {{ load }}

@@ -317,3 +317,53 @@ def test_tran_arguments_are_checked(tmp_path, step, stop, start):
         bench.load(DIVIDER)
         with pytest.raises(SessionError):
             bench.tran(step, stop, ["mid"], start=start)
+
+
+# noise
+
+RESISTOR = """resistor noise
+v1 in 0 dc 0 ac 1
+r1 in out 10k
+r2 out 0 10k
+c1 out 0 1n
+.end
+"""
+
+
+def test_noise_of_a_resistor_pair_is_its_thermal_noise(tmp_path):
+    # two 10 k in parallel are 5 k; at 1 kHz the 1 nF pole (31.8 kHz) takes off 0.05 %
+    with Session(tmp_path / "run") as bench:
+        bench.load(RESISTOR)
+        found = bench.noise("v(out)", "v1", "dec", 10, 1e3, 1e8, devices=True)
+    boltzmann, kelvin = 1.380649e-23, 300.15
+    assert found.density[0] == pytest.approx(math.sqrt(4 * boltzmann * kelvin * 5e3), rel=2e-3)
+    assert set(found.devices) == {"r1", "r2"}
+    assert found.devices["r1"][0] == pytest.approx(found.density[0] / math.sqrt(2), rel=1e-6)
+    # kT/C less the band below 1 kHz
+    assert found.total == pytest.approx(math.sqrt(boltzmann * kelvin / 1e-9), rel=0.02)
+
+
+@pytest.mark.parametrize("arguments", [
+    ("out", "v1", "dec", 10, 1e3, 1e8),
+    ("v(out)", "v1", "log", 10, 1e3, 1e8),
+    ("v(out)", "v1", "dec", 0, 1e3, 1e8),
+    ("v(out)", "v1", "dec", 10, 1e8, 1e3),
+    ("v(out)", "v1", "dec", 10, float("nan"), 1e8),
+])
+def test_noise_refuses_bad_settings(rc, arguments):
+    with pytest.raises(SessionError):
+        rc.noise(*arguments)
+
+
+def test_noise_on_a_missing_source_fails(rc):
+    with pytest.raises(SessionError):
+        rc.noise("v(out)", "vnone", "dec", 10, 1e3, 1e8)
+
+
+def test_seed_goes_into_the_init_lines(tmp_path):
+    with Session(tmp_path / "run", seed=3) as bench:
+        assert "rndseed" in settings(bench)
+    assert "set rndseed=3" in (tmp_path / "run" / ".spiceinit").read_text().splitlines()
+    for seed in (0, 1.5, True):
+        with pytest.raises(SessionError):
+            Session(tmp_path / "bad", seed=seed)

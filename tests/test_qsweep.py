@@ -111,7 +111,7 @@ def bench(*arguments, env=None):
 
 
 def test_unbuilt_bench_exits_2():
-    result = bench("msb", "--corner", CORNER)
+    result = bench("fosc", "--corner", CORNER)
     assert result.returncode == 2
     assert "not built yet" in result.stderr
 

@@ -10,11 +10,13 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from sulqa import corners, design, spice  # noqa: E402
-from sulqa.bench import circuit, figures, fit, qsweep  # noqa: E402
+from sulqa.bench import circuit, figures, fit, msb, noise, qsweep  # noqa: E402
 from sulqa.bench import session as sessions  # noqa: E402
 
-BENCHES = ("qsweep", "fsweep", "tune", "msb", "fosc")
-BUILT = {"qsweep": qsweep.run}
+# trnoise draws from this seed, so a bench run repeats exactly
+SEED = 1
+BENCHES = ("qsweep", "fsweep", "tune", "msb", "fosc", "noise")
+BUILT = {"qsweep": qsweep.run, "msb": msb.run, "noise": noise.run}
 
 
 def arguments(argv):
@@ -65,7 +67,7 @@ def main(argv=None):
         # the session works inside its run folder, so every path is made absolute first
         deck = circuit.deck(corner, header, netlist, vdd, sizes["bias"]["iref"])
         folder = spice.fresh(Path(args.runs) / args.bench)
-        session = sessions.Session(folder)
+        session = sessions.Session(folder, seed=SEED)
         session.load(deck)
         found = BUILT[args.bench](circuit.Biquad(session, vdd))
         found["bench_seconds"] = time.monotonic() - started

@@ -5,6 +5,7 @@ import ctypes.util
 import math
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,11 +30,21 @@ SETTING = re.compile(r"set\s+(\w+)\s*(?:=\s*(\S+))?", re.IGNORECASE)
 # the bg_ commands start a thread we do not wait for
 REFUSED = re.compile(r"(quit|exit|bg_\w*)\b", re.IGNORECASE)
 KINDS = ("dec", "oct", "lin")
+NOISE_OUTPUT = re.compile(r"v\(\w+(?:,\w+)?\)", re.IGNORECASE)
 CIRCUITS = 100
 
 
 class SessionError(spice.SpiceError):
     pass
+
+
+@dataclass(frozen=True)
+class Noise:
+    """Output noise densities in V/sqrt(Hz) and the total over the sweep in V rms."""
+    frequency: np.ndarray
+    density: np.ndarray
+    total: float
+    devices: dict
 
 
 class VectorInfo(ctypes.Structure):
@@ -137,12 +148,18 @@ class Session:
     block) resets the library and returns to the former folder.
     """
 
-    def __init__(self, folder, init=spice.INIT):
+    def __init__(self, folder, init=spice.INIT, seed=None):
         global _live
         if _live is not None:
             raise SessionError(f"libngspice already runs a session in {_live.folder}; one process holds one")
         self.folder = Path(folder).resolve()
         self.log = self.folder / LOG
+        # ngspice seeds its random sources (trnoise) from the clock unless rndseed
+        # is set before it starts, so a fixed seed goes into .spiceinit
+        if seed is not None:
+            if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+                raise SessionError(f"seed must be a whole number from 1, not {seed!r}")
+            init = tuple(init) + (f"set rndseed={seed}",)
         self.gmin_steps = 0
         self.ended = None
         self._lines = []
@@ -436,3 +453,59 @@ class Session:
                                    "or a value that is not finite or real")
             waves[name] = data
         return time, waves
+
+    def noise(self, output, source, kind, points, start, stop, devices=False):
+        """noise output source kind points start stop; a Noise of the output density, its total and, with
+        devices, each device's share."""
+        if not isinstance(output, str) or not NOISE_OUTPUT.fullmatch(output):
+            raise SessionError(f"{output!r} is not a noise output such as v(out) or v(outp,outn)")
+        if not isinstance(source, str) or not SOURCE.fullmatch(source):
+            raise SessionError(f"{source!r} is not an input source name")
+        if kind not in KINDS:
+            raise SessionError(f"noise sweep kind must be one of {', '.join(KINDS)}, not {kind!r}")
+        if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 1:
+            raise SessionError(f"noise points must be a whole number from 1, not {points!r}")
+        start = number(start, "noise start")
+        stop = number(stop, "noise stop")
+        if not 0 < start < stop:
+            raise SessionError(f"noise needs 0 < start < stop, not {start:g} to {stop:g}")
+        text = f"noise {output} {source} {kind} {points} {start:.12g} {stop:.12g}"
+        if devices:
+            text += " 1"
+        self._analysis(text, "noise")
+
+        # ngspice leaves the integrated plot current and the spectra in the one before it
+        total = self.vector("onoise_total")
+        if total.shape != (1,) or np.iscomplexobj(total) or not np.isfinite(total[0]) or total[0] < 0:
+            raise SessionError(f"onoise_total is not one finite real value: {total!r}")
+        spectra = [plot for plot in self.plots() if plot.startswith("noise") and plot != self._plot()]
+        if len(spectra) != 1:
+            raise SessionError(f"noise left plots {self.plots()}, not one spectrum plot beside {self._plot()}")
+        self._run(f"setplot {spectra[0]}")
+        frequency = self.vector("frequency").real
+        if frequency.size < 2 or not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
+            raise SessionError("noise frequencies are missing, not finite or not rising")
+        density = self._density("onoise_spectrum", frequency.size)
+        shares = {}
+        if devices:
+            names = strings(library().ngSpice_AllVecs(spectra[0].encode()))
+            found = {name[len("onoise") + 1:]: name for name in names
+                     if name.lower().startswith(("onoise.", "onoise_")) and name.lower() != "onoise_spectrum"}
+            for device, name in sorted(found.items()):
+                # a device's parts (its _thermal, .id, .1overf, ...) are named below the device's own
+                if any(device.rpartition(mark)[0] in found for mark in "._"):
+                    continue
+                shares[device.lower()] = self._density(name, frequency.size)
+            if not shares:
+                raise SessionError(f"'{text}' gave no device contributions")
+            summed = np.sqrt(sum(share**2 for share in shares.values()))
+            if not np.allclose(summed, density, rtol=1e-6, atol=0):
+                raise SessionError(f"the device contributions of '{text}' do not add up to onoise_spectrum")
+        return Noise(frequency=frequency, density=density, total=float(total[0]), devices=shares)
+
+    def _density(self, name, size):
+        data = self.vector(name)
+        if np.iscomplexobj(data) or data.shape != (size,) or not np.all(np.isfinite(data)) or np.any(data < 0):
+            raise SessionError(f"noise vector {name} has {data.size} values for {size} frequencies "
+                               "or a value that is negative, not finite or not real")
+        return data

@@ -1,0 +1,139 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sulqa.bench import msb
+from sulqa.bench.circuit import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+F0 = 11e6
+RATE = 1.5e6
+
+
+def growing_sine(rate=RATE, start=1e-3, settled=0.05, stop=15e-6, step=2e-9):
+    """A sine at F0 whose amplitude grows as exp(rate t) from start and levels at settled."""
+    time = np.arange(0, stop, step)
+    grown = start * np.exp(rate * time)
+    amplitude = grown / np.sqrt(1 + (grown / settled) ** 4) ** 0.5
+    return time, amplitude * np.sin(2 * math.pi * F0 * time + 0.3), amplitude
+
+
+# envelope
+
+def test_envelope_of_a_steady_sine():
+    time = np.arange(0, 5e-6, 3e-9)
+    middles, amplitudes = msb.envelope(time, 0.04 * np.sin(2 * math.pi * F0 * time))
+    assert len(amplitudes) == pytest.approx(5e-6 * F0, abs=3)
+    assert np.allclose(amplitudes, 0.04, rtol=2e-3)
+    assert np.allclose(np.diff(middles), 1 / F0, rtol=1e-3)
+
+
+@pytest.mark.parametrize("time, wave", [
+    (None, None),
+    ([0, 1e-9], [0, 1]),
+    ([0, 2e-9, 1e-9, 3e-9], [0, 1, -1, 0]),
+    ([0, 1e-9, 2e-9], [0, float("nan"), 1]),
+    ([0, 1e-9, 2e-9], [0, 1]),
+    ("garbled", "garbled"),
+])
+def test_envelope_refuses_bad_waves(time, wave):
+    with pytest.raises(BenchError):
+        msb.envelope(time, wave)
+
+
+# steady
+
+def test_steady_takes_a_level_envelope():
+    assert msb.steady(np.full(60, 0.05)) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("share, holds", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+def test_steady_just_inside_and_past_its_tolerance(share, holds):
+    amplitudes = np.concatenate([np.full(msb.STEADY_CYCLES, 0.05), np.full(msb.STEADY_CYCLES, 0.05 * (1 + share))])
+    assert (msb.steady(amplitudes) is not None) == holds
+
+
+def test_steady_needs_two_blocks():
+    assert msb.steady(np.full(2 * msb.STEADY_CYCLES - 1, 0.05)) is None
+
+
+def test_steady_refuses_garbled_amplitudes():
+    with pytest.raises(BenchError):
+        msb.steady([0.05, float("nan")] * msb.STEADY_CYCLES)
+
+
+# growth
+
+def test_growth_of_a_growing_sine():
+    time, wave, _ = growing_sine()
+    middles, amplitudes = msb.envelope(time, wave)
+    settled = msb.steady(amplitudes)
+    assert settled == pytest.approx(0.05, rel=0.01)
+    assert msb.growth(middles, amplitudes, 1e-3 / 3, settled) == pytest.approx(RATE, rel=0.02)
+
+
+def test_growth_needs_enough_cycles():
+    time, wave, _ = growing_sine()
+    middles, amplitudes = msb.envelope(time, wave)
+    with pytest.raises(BenchError):
+        msb.growth(middles, amplitudes, 1e-3 / 3, 0.05, least=len(amplitudes))
+    with pytest.raises(BenchError):
+        msb.growth(middles, amplitudes, 0.01, 0.05)
+
+
+@pytest.mark.parametrize("floor, settled", [(0, 0.05), (1e-3, float("inf")), (True, 0.05), ("1m", 0.05)])
+def test_growth_refuses_bad_levels(floor, settled):
+    with pytest.raises(BenchError):
+        msb.growth([0, 1, 2], [1e-3, 2e-3, 4e-3], floor, settled)
+
+
+# agreement
+
+@pytest.mark.parametrize("ratio, passes", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_agreement_just_inside_and_past_ten_percent(ratio, passes):
+    if passes:
+        assert msb.agreement(ratio * RATE, RATE) == pytest.approx(ratio)
+    else:
+        with pytest.raises(BenchError):
+            msb.agreement(ratio * RATE, RATE)
+
+
+@pytest.mark.parametrize("measured, predicted", [(RATE, 0), (RATE, -RATE), (float("nan"), RATE), (None, RATE)])
+def test_agreement_refuses_bad_rates(measured, predicted):
+    with pytest.raises(BenchError):
+        msb.agreement(measured, predicted)
+
+
+def test_length_grows_as_the_rate_falls():
+    assert msb.length(RATE / 2, 1e-3, 1.8, 1 / F0) > msb.length(RATE, 1e-3, 1.8, 1 / F0)
+
+
+# the bench at tt_27
+
+def bench(*arguments):
+    return subprocess.run([sys.executable, "-m", "sulqa.bench", "msb", *arguments], cwd=ROOT, capture_output=True,
+                          text=True, env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
+
+
+def test_msb_starts_at_tt_27(tmp_path):
+    result = bench("--corner", "tt_27", "--runs", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["oscillates"]) == 1
+    assert abs(float(figures["growth_ratio"]) - 1) <= msb.GROWTH_TOLERANCE
+    assert float(figures["amplitude_mv"]) > 0
+    for code in msb.F_CODES:
+        assert float(figures[f"damping_f{code}"]) < 0
+
+
+def test_msb_on_a_garbled_netlist_fails(tmp_path):
+    garbled = tmp_path / "biquad.spice"
+    garbled.write_text(".subckt biquad VDD\nXbogus 1 2 nokit_device W=1\n.ends\n")
+    result = bench("--corner", "tt_27", "--netlist", str(garbled), "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 1
+    assert "bench msb:" in result.stderr
