@@ -206,3 +206,67 @@ At tt_27 the doubled unit carries about 1.71 units, so the ratio passes the
 0.25 limit and the fault escapes that corner, as finding 36 of the shared
 review expects of a threshold shift with width in weak inversion. The row holds
 at every corner, so the fault is caught by the corners where it fails.
+
+The noise and msb benches
+-------------------------
+
+Both benches load the same testbench, which also holds two trnoise current
+sources, ``inbp`` across BPP and BPN and ``inlp`` across LPP and LPN. They stay
+off (zero amplitude and zero step, so they add no breakpoints) until a bench
+sets them between analyses with ``alter @inbp[trnoise] = [ A 20n 0 0 ]``. One
+source across each pair injects only a differential current, which is what the
+differential output sees, and leaves the common-mode loops alone. The session
+starts ngspice with ``rndseed`` set, so a run repeats exactly.
+
+We size the sources from a ``.noise`` run of v(bpp,bpn) from 1 to 100 MHz at
+400 points a decade. Every device's output noise is given to the node its cell
+drives: ``xw1``, ``xcmlp``, ``xflp`` and the LP capacitors to LP, every other
+cell to BP. Each node's output noise at 10.7 MHz is divided by the
+transimpedance from a 1 A differential current at that node to the output, which
+gives the current density. trnoise draws a Gaussian sample of rms amplitude A
+every step T and joins the samples by straight lines, so its one-sided spectrum
+is 2 A^2 T sinc^4(f T), and the amplitude is chosen to give the density at
+10.7 MHz with T = 20 ns.
+
+==================================  =============================================================
+figure                              meaning
+==================================  =============================================================
+``noise_uv``                        integrated differential BP output noise, 1 to 100 MHz, at the
+                                    F code nearest 10.7 MHz and the Q = 20 code
+``noise_bp_pa``, ``noise_lp_pa``    current densities at BP and LP in pA/sqrt(Hz) at 10.7 MHz
+``trnoise_bp_na``, ``trnoise_lp_na``  the trnoise amplitudes (nA rms) for those densities
+==================================  =============================================================
+
+The msb bench sets Q code 16 only and fits the response at F codes 0, 64 and
+127. At F code 64 the denominator s^2 + a1 s + a0 predicts an envelope growing
+as exp(sigma t) with sigma = -a1/2. The transient (5 ns maximum step) starts
+from the operating point with the sized noise on. Because .noise gives |H|^2,
+which is the same for the growing pole pair and its stable mirror, its total is
+the noise the growth starts from. The length is the growth from that level to
+VDD plus six time constants and 40 cycles, and a run whose envelope has not
+settled is run again 1.5 times as long, at most twice. The envelope is half the
+peak-to-peak of each cycle between rising zero crossings of v(bpp) - v(bpn). It
+has settled when the mean of the last 20 cycles is within 1 % of the 20 before
+and at least 30 times the starting noise. The growth is fitted to the log of the
+envelope between three times the starting noise and 30 % of the settled
+amplitude, and must agree with sigma within 10 %, or the run fails.
+
+``oscillates`` is 1 when the envelope settled and 1/Q is negative at F codes 0
+and 127. Where AC predicts no growth at F code 64, no transient runs and the
+bench prints ``oscillates = 0`` with zero amplitude, ratio and length.
+
+At tt_27 the msb transient ran 12.5 us and took 30 s alone. The envelope grew
+from about 1.4 mV to a settled 55 mV differential, and the growth agreed with
+the AC damping (1/Q = -0.0426, sigma = 1.48e6 /s) to 0.3 %.
+
+The trnoise check
+~~~~~~~~~~~~~~~~~
+
+``tests/test_bench_noise.py`` runs the sized sources at tt_27, F code 72 and Q
+code 0 for 5 us of settling and a 150 us window, and compares the mean square of
+the output with the square of the ``.noise`` total. The relative standard
+deviation of a power read over a window T is 1/sqrt(T B), where B is the
+statistical bandwidth (the integral of the output spectrum squared over the
+integral of its square). At Q code 0, B is 2.82 MHz, so one deviation is 4.9 %
+and the check allows four. The same file checks the sizing on a 10.7 MHz tank
+(Q = 2) against the integral of the trnoise spectrum through the tank.
