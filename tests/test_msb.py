@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from types import SimpleNamespace
+
 from sulqa.bench import msb
 from sulqa.bench.circuit import BenchError
+from sulqa.bench.session import Noise
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 11e6
@@ -111,6 +114,109 @@ def test_agreement_refuses_bad_rates(measured, predicted):
 
 def test_length_grows_as_the_rate_falls():
     assert msb.length(RATE / 2, 1e-3, 1.8, 1 / F0) > msb.length(RATE, 1e-3, 1.8, 1 / F0)
+
+
+# the bench's logic on a fake biquad
+
+class FakeSession:
+    def __init__(self, rate, dead):
+        self.rate = rate
+        self.dead = dead
+        self.runs = []
+        self.commands = []
+
+    def alter(self, name, value):
+        pass
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def noise(self, output, source, kind, points, start, stop, devices=False):
+        frequency = np.array([start, stop])
+        density = np.full(2, 1e-7)
+        return Noise(frequency=frequency, density=np.sqrt(2) * density, total=0.5e-3 / math.sqrt(2),
+                     devices={"m.xdut.xw1.m1": density, "m.xdut.xw2.m1": density})
+
+    def tran(self, step, stop, vectors, start=0.0, max_step=None, uic=False):
+        self.runs.append(stop)
+        if self.dead:
+            time = np.arange(0, stop, 2e-9)
+            wave = 1e-3 * np.sin(2 * math.pi * F0 * time) * (1 + 0.5 * np.sin(2 * math.pi * 0.3e6 * time))
+        else:
+            time, wave, _ = growing_sine(rate=self.rate, stop=stop)
+        return time, {"bpp": wave / 2, "bpn": -wave / 2}
+
+
+class FakeBiquad:
+    def __init__(self, dampings=(-0.04, -0.04, -0.04), rate=RATE, dead=False):
+        self.dampings = dict(zip(msb.F_CODES, dampings))
+        self.session = FakeSession(rate, dead)
+        self.vdd = 1.8
+        self.f_code = 0
+
+    def set(self, f_code=None, q_code=None):
+        if f_code is not None:
+            self.f_code = f_code
+
+    def trim(self, volts):
+        pass
+
+    def drive(self, mode):
+        pass
+
+    def gain(self, frequency):
+        return 1e5 + 0j
+
+    def response(self):
+        inverse_q = self.dampings[self.f_code]
+        # a1 = inverse_q * w0, and a negative 1/Q of -2 RATE / w0 gives the growth RATE
+        omega = 2 * math.pi * F0
+        scale = RATE / (0.04 * omega / 2)
+        return SimpleNamespace(f0=F0, a1=inverse_q * omega * scale, a0=omega ** 2, inverse_q=inverse_q)
+
+
+def test_run_reads_a_growing_oscillation():
+    biquad = FakeBiquad()
+    found = msb.run(biquad)
+    assert found["oscillates"] == 1
+    assert found["growth_ratio"] == pytest.approx(1, abs=0.02)
+    assert found["amplitude_mv"] == pytest.approx(50, rel=0.01)
+    assert len(biquad.session.runs) == 1
+    # the sources go off after the transient
+    assert biquad.session.commands[-1].endswith("[ 0 0 0 0 ]")
+
+
+@pytest.mark.parametrize("rate, passes", [(RATE * 1.08, True), (RATE * 1.12, False)])
+def test_run_fails_when_the_growth_disagrees(rate, passes):
+    if passes:
+        assert msb.run(FakeBiquad(rate=rate))["growth_ratio"] == pytest.approx(1.08, abs=0.02)
+    else:
+        with pytest.raises(BenchError):
+            msb.run(FakeBiquad(rate=rate))
+
+
+def test_run_without_growth_prints_no_oscillation():
+    biquad = FakeBiquad(dampings=(-0.04, 0.02, -0.04))
+    found = msb.run(biquad)
+    assert found["oscillates"] == 0 and found["tran_us"] == 0
+    assert biquad.session.runs == []
+
+
+@pytest.mark.parametrize("dampings", [(0.01, -0.04, -0.04), (-0.04, -0.04, 0.01)])
+def test_run_needs_negative_damping_at_both_ends(dampings):
+    found = msb.run(FakeBiquad(dampings=dampings))
+    assert found["oscillates"] == 0
+    assert found["growth_ratio"] == pytest.approx(1, abs=0.02)
+
+
+def test_dead_oscillator_ends_after_its_extensions():
+    biquad = FakeBiquad(dead=True)
+    found = msb.run(biquad)
+    assert found["oscillates"] == 0 and found["amplitude_mv"] == 0
+    runs = biquad.session.runs
+    assert len(runs) == msb.EXTENSIONS + 1
+    assert runs[-1] == pytest.approx(runs[0] * msb.LONGER ** msb.EXTENSIONS)
+    assert found["tran_us"] == pytest.approx(runs[-1] * 1e6)
 
 
 # the bench at tt_27

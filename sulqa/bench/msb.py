@@ -165,14 +165,14 @@ def run(biquad):
     noise.inject(biquad, amplitudes)
 
     stop = length(rate, floor, biquad.vdd, 1 / found.f0)
-    settled = None
-    for _ in range(EXTENSIONS + 1):
+    for run_index in range(EXTENSIONS + 1):
+        if run_index:
+            stop *= LONGER
         time, waves = biquad.session.tran(MAX_STEP, stop, ["bpp", "bpn"], max_step=MAX_STEP)
         middles, cycles = envelope(time, waves["bpp"] - waves["bpn"])
         settled = steady(cycles)
         if settled is not None and settled > STEADY_OVER_NOISE * floor:
             break
-        stop *= LONGER
     noise.inject(biquad, {"bp": 0.0, "lp": 0.0})
     result["tran_us"] = stop * 1e6
     if settled is None or not settled > STEADY_OVER_NOISE * floor:
