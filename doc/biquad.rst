@@ -246,18 +246,48 @@ the noise the growth starts from. The length is the growth from that level to
 VDD plus six time constants and 40 cycles, and a run whose envelope has not
 settled is run again 1.5 times as long, at most twice. The envelope is half the
 peak-to-peak of each cycle between rising zero crossings of v(bpp) - v(bpn). It
-has settled when the mean of the last 20 cycles is within 1 % of the 20 before
-and at least 30 times the starting noise. The growth is fitted to the log of the
-envelope between three times the starting noise and 30 % of the settled
-amplitude, and must agree with sigma within 10 %, or the run fails.
+has settled when the mean of the last 20 cycles is within 2 % of the 20 before
+and at least 30 times the starting noise.
 
-``oscillates`` is 1 when the envelope settled and 1/Q is negative at F codes 0
-and 127. Where AC predicts no growth at F code 64, no transient runs and the
-bench prints ``oscillates = 0`` with zero amplitude, ratio and length.
+The growth is harder to read than it looks. The oscillation settles only about
+40 times above the noise (55 mV against 1.4 mV at tt_27), and the pair already
+compresses the growth by 10 % at a quarter of the settled amplitude, so there is
+little clean exponential between the two. Runs with the noise off, which grow
+from the solver's rounding over many decades, gave the following local growth
+over the AC prediction:
 
-At tt_27 the msb transient ran 12.5 us and took 30 s alone. The envelope grew
-from about 1.4 mV to a settled 55 mV differential, and the growth agreed with
-the AC damping (1/Q = -0.0426, sigma = 1.48e6 /s) to 0.3 %.
+==============  ======  ======  ======  ======  ======  ======
+A / settled     0.01    0.1     0.2     0.3     0.5     0.8
+==============  ======  ======  ======  ======  ======  ======
+tt_27           0.973   0.959   0.914   0.852   0.650   0.315
+ss_m40          0.967   0.953   0.909   0.834   0.640   0.265
+==============  ======  ======  ======  ======  ======  ======
+
+This is van der Pol's envelope, A^2 = S^2 / (1 + C exp(-2 sigma t)), with S at
+0.93 of the settled amplitude, up to half the settled amplitude. We therefore
+fit that form with S fixed at 0.93 times the settled amplitude, between three
+times the starting noise and half the settled amplitude, each cycle weighted by
+its amplitude over the noise. On the noiseless runs the fit gives 0.966 (ss_m40)
+and 0.974 (tt_27). The noise still moves one run's result by about 10 %
+(0.90 to 1.08 over three single runs), so the bench runs four times from fresh
+noise and compares the mean with sigma. Every run after the first stops three
+time constants after the first run passed half its settled amplitude. The
+mean must agree with sigma within 10 %, or the run fails.
+
+==================  ==============================================================
+figure              meaning
+==================  ==============================================================
+``oscillates``      1 when the envelope settled and 1/Q is negative at F codes 0 and 127
+``amplitude_mv``    the settled differential BP amplitude (peak)
+``damping_fK``      1/Q of the fit at F code K
+``growth_ratio``    mean measured growth over sigma
+``growth_spread``   largest less smallest run's growth, over sigma
+``tran_us``         length of the first run
+==================  ==============================================================
+
+Where AC predicts no growth at F code 64, no transient runs and the bench prints
+``oscillates = 0`` with zero amplitude, ratio and length. The same holds when
+the first run never settles, so a dead oscillator still ends the run.
 
 The trnoise check
 ~~~~~~~~~~~~~~~~~

@@ -151,3 +151,19 @@ def test_trnoise_sizing_gives_the_noise_of_the_noise_run(biquad):
     print(f"trnoise check: {read:.4g} V^2 against {found.total ** 2:.4g} V^2, deviation {spread:.3%}, "
           f"{time.monotonic() - started:.0f} s")
     assert read == pytest.approx(found.total ** 2, rel=4 * spread)
+
+
+def test_noise_bench_band_holds_the_output_noise(biquad):
+    found = noise.run(biquad)
+    assert found["q_near20"] == pytest.approx(20, abs=2)
+    assert found["noise_bp_pa"] > 0 and found["noise_lp_pa"] > 0
+    assert found["trnoise_bp_na"] == pytest.approx(noise.amplitude(found["noise_bp_pa"] * 1e-12) * 1e9)
+
+    # ngspice's total against the spectrum it came from, and against a band ten times wider each way
+    biquad.set(f_code=found["f_code"], q_code=found["q20_code"])
+    band = biquad.session.noise("v(bpp,bpn)", "vinp", "dec", noise.POINTS, *noise.BAND)
+    assert found["noise_uv"] * 1e-6 == pytest.approx(band.total)
+    summed = math.sqrt(np.trapezoid(band.density ** 2, band.frequency))
+    assert band.total == pytest.approx(summed, rel=0.01)
+    wide = biquad.session.noise("v(bpp,bpn)", "vinp", "dec", 100, noise.BAND[0] / 10, noise.BAND[1] * 10)
+    assert band.total == pytest.approx(wide.total, rel=0.02)

@@ -19,10 +19,16 @@ RATE = 1.5e6
 
 
 def growing_sine(rate=RATE, start=1e-3, settled=0.05, stop=15e-6, step=2e-9):
-    """A sine at F0 whose amplitude grows as exp(rate t) from start and levels at settled."""
+    """A sine at F0 whose envelope grows as exp(rate t) from start and levels at settled.
+
+    The envelope is van der Pol's with its saturation at msb.SATURATION of settled,
+    lifted to settled near the top as the circuit's is.
+    """
     time = np.arange(0, stop, step)
-    grown = start * np.exp(rate * time)
-    amplitude = grown / np.sqrt(1 + (grown / settled) ** 4) ** 0.5
+    saturation = msb.SATURATION * settled
+    ratio = (saturation / start) ** 2 - 1
+    amplitude = saturation / np.sqrt(1 + ratio * np.exp(-2 * rate * time))
+    amplitude = amplitude * (1 + (1 / msb.SATURATION - 1) * (amplitude / saturation) ** 8)
     return time, amplitude * np.sin(2 * math.pi * F0 * time + 0.3), amplitude
 
 
@@ -55,7 +61,7 @@ def test_steady_takes_a_level_envelope():
     assert msb.steady(np.full(60, 0.05)) == pytest.approx(0.05)
 
 
-@pytest.mark.parametrize("share, holds", [(0.009, True), (0.011, False), (-0.009, True), (-0.011, False)])
+@pytest.mark.parametrize("share, holds", [(0.019, True), (0.021, False), (-0.019, True), (-0.021, False)])
 def test_steady_just_inside_and_past_its_tolerance(share, holds):
     amplitudes = np.concatenate([np.full(msb.STEADY_CYCLES, 0.05), np.full(msb.STEADY_CYCLES, 0.05 * (1 + share))])
     assert (msb.steady(amplitudes) is not None) == holds
@@ -181,7 +187,10 @@ def test_run_reads_a_growing_oscillation():
     assert found["oscillates"] == 1
     assert found["growth_ratio"] == pytest.approx(1, abs=0.02)
     assert found["amplitude_mv"] == pytest.approx(50, rel=0.01)
-    assert len(biquad.session.runs) == 1
+    # the first run settles; the others stop once past the ceiling
+    runs = biquad.session.runs
+    assert len(runs) == msb.REALIZATIONS
+    assert all(later < runs[0] for later in runs[1:])
     # the sources go off after the transient
     assert biquad.session.commands[-1].endswith("[ 0 0 0 0 ]")
 

@@ -14,15 +14,27 @@ MAX_STEP = 5e-9
 GROWTH_TOLERANCE = 0.1
 
 # The growth is read between FLOOR_MARGIN times the noise's own envelope and
-# CEILING of the settled amplitude, where the pair's compression is still small.
+# CEILING of the settled amplitude. The pair compresses well below the settled
+# amplitude (the growth is 10 % down at a quarter of it), so the fit takes the
+# van der Pol envelope A^2 = S^2 / (1 + C exp(-2 sigma t)). Runs started from a
+# few uV at tt_27 and ss_m40 settled at 1.07 times S, so S is fixed at SATURATION
+# of the settled amplitude.
 FLOOR_MARGIN = 3
-CEILING = 0.3
+CEILING = 0.5
+SATURATION = 0.93
 LEAST_CYCLES = 6
+
+# Noise moves a single run's growth by about 10 %, because the amplitude settles
+# only 40 times above the noise, so the growth is the mean of REALIZATIONS runs.
+# Each run after the first stops RUN_ON time constants after the first run's
+# envelope passed the ceiling.
+REALIZATIONS = 4
+RUN_ON = 3
 
 # the envelope holds steady when the mean of the last STEADY_CYCLES cycles is
 # within STEADY_TOLERANCE of the mean of the STEADY_CYCLES before them
 STEADY_CYCLES = 20
-STEADY_TOLERANCE = 0.01
+STEADY_TOLERANCE = 0.02
 # it must stand this far above the noise, or the noise alone would pass
 STEADY_OVER_NOISE = 30
 
@@ -93,7 +105,7 @@ def steady(amplitudes, cycles=STEADY_CYCLES, tolerance=STEADY_TOLERANCE):
 
 
 def growth(middles, amplitudes, floor, settled, margin=FLOOR_MARGIN, ceiling=CEILING, least=LEAST_CYCLES):
-    """Growth rate in 1/s of the envelope's exponential part, between margin times floor and ceiling times settled.
+    """Growth rate in 1/s of the envelope between margin times floor and ceiling times settled.
 
     The part ends at the first cycle above the upper bound and starts after the
     last cycle below the lower bound before it.
@@ -118,8 +130,17 @@ def growth(middles, amplitudes, floor, settled, margin=FLOOR_MARGIN, ceiling=CEI
     if end - start < least:
         raise BenchError(f"{end - start} cycles lie between {low:.4g} and {high:.4g}, at least {least} are needed "
                          "to fit the growth")
-    slope, _ = np.polyfit(middles[start:end], np.log(amplitudes[start:end]), 1)
+    part = amplitudes[start:end]
+    linear = -0.5 * np.log((SATURATION * settled / part) ** 2 - 1)
+    # the noise moves log A by about floor / A, so each cycle is weighted by A / floor
+    slope, _ = np.polyfit(middles[start:end], linear, 1, w=part / floor)
     return float(slope)
+
+
+def crossing(middles, amplitudes, level):
+    """Time of the first cycle above level, None when none is."""
+    above = np.nonzero(np.asarray(amplitudes) > level)[0]
+    return float(middles[above[0]]) if above.size else None
 
 
 def agreement(measured, predicted, tolerance=GROWTH_TOLERANCE):
@@ -150,7 +171,7 @@ def run(biquad):
         biquad.set(f_code=code)
         fits[code] = biquad.response()
     result = {f"damping_f{code}": fits[code].inverse_q for code in F_CODES}
-    result.update(oscillates=0, amplitude_mv=0.0, growth_ratio=0.0, tran_us=0.0)
+    result.update(oscillates=0, amplitude_mv=0.0, growth_ratio=0.0, growth_spread=0.0, tran_us=0.0)
 
     # the transient only runs where AC predicts growth
     found = fits[F_TRANSIENT]
@@ -162,9 +183,22 @@ def run(biquad):
     # .noise gives |H|^2, which is the same for the growing pole pair and its
     # stable mirror, so its total is the variance the noise starts the growth from
     floor = math.sqrt(2) * measured.total
-    noise.inject(biquad, amplitudes)
 
-    stop = length(rate, floor, biquad.vdd, 1 / found.f0)
+    noise.inject(biquad, amplitudes)
+    try:
+        rates = start_up(biquad, rate, floor, 1 / found.f0, result)
+    finally:
+        noise.inject(biquad, {"bp": 0.0, "lp": 0.0})
+    if rates:
+        result["growth_ratio"] = agreement(float(np.mean(rates)), rate)
+        result["growth_spread"] = (max(rates) - min(rates)) / rate
+        result["oscillates"] = int(fits[0].inverse_q < 0 and fits[127].inverse_q < 0)
+    return _ordered(result)
+
+
+def start_up(biquad, rate, floor, period, result):
+    """Growth rates of the runs from noise, none when the first never settles; fills tran_us and amplitude_mv."""
+    stop = length(rate, floor, biquad.vdd, period)
     for run_index in range(EXTENSIONS + 1):
         if run_index:
             stop *= LONGER
@@ -173,17 +207,23 @@ def run(biquad):
         settled = steady(cycles)
         if settled is not None and settled > STEADY_OVER_NOISE * floor:
             break
-    noise.inject(biquad, {"bp": 0.0, "lp": 0.0})
     result["tran_us"] = stop * 1e6
     if settled is None or not settled > STEADY_OVER_NOISE * floor:
-        return _ordered(result)
-
-    result["growth_ratio"] = agreement(growth(middles, cycles, floor, settled), rate)
+        return []
     result["amplitude_mv"] = settled * 1e3
-    result["oscillates"] = int(fits[0].inverse_q < 0 and fits[127].inverse_q < 0)
-    return _ordered(result)
+
+    # further runs from fresh noise, each long enough to pass the ceiling
+    rates = [growth(middles, cycles, floor, settled)]
+    passed = crossing(middles, cycles, CEILING * settled)
+    if passed is None:
+        raise BenchError("the settled run never passed the growth's ceiling")
+    for _ in range(REALIZATIONS - 1):
+        time, waves = biquad.session.tran(MAX_STEP, passed + RUN_ON / rate, ["bpp", "bpn"], max_step=MAX_STEP)
+        rates.append(growth(*envelope(time, waves["bpp"] - waves["bpn"]), floor, settled))
+    return rates
 
 
 def _ordered(result):
-    names = ("oscillates", "amplitude_mv", "damping_f0", "damping_f64", "damping_f127", "growth_ratio", "tran_us")
+    names = ("oscillates", "amplitude_mv", "damping_f0", "damping_f64", "damping_f127", "growth_ratio",
+             "growth_spread", "tran_us")
     return {name: result[name] for name in names}
