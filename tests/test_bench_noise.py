@@ -159,11 +159,9 @@ def test_noise_bench_band_holds_the_output_noise(biquad):
     assert found["noise_bp_pa"] > 0 and found["noise_lp_pa"] > 0
     assert found["trnoise_bp_na"] == pytest.approx(noise.amplitude(found["noise_bp_pa"] * 1e-12) * 1e9)
 
-    # ngspice's total against the spectrum it came from, and against a band ten times wider each way
+    # the band holds the output noise: a sweep ten times wider each way adds under 2 %
     biquad.set(f_code=found["f_code"], q_code=found["q20_code"])
     band = biquad.session.noise("v(bpp,bpn)", "vinp", "dec", noise.POINTS, *noise.BAND)
     assert found["noise_uv"] * 1e-6 == pytest.approx(band.total)
-    summed = math.sqrt(np.trapezoid(band.density ** 2, band.frequency))
-    assert band.total == pytest.approx(summed, rel=0.01)
-    wide = biquad.session.noise("v(bpp,bpn)", "vinp", "dec", 100, noise.BAND[0] / 10, noise.BAND[1] * 10)
+    wide = biquad.session.noise("v(bpp,bpn)", "vinp", "dec", noise.POINTS, noise.BAND[0] / 10, noise.BAND[1] * 10)
     assert band.total == pytest.approx(wide.total, rel=0.02)

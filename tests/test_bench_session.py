@@ -334,7 +334,7 @@ def test_noise_of_a_resistor_pair_is_its_thermal_noise(tmp_path):
     # two 10 k in parallel are 5 k; at 1 kHz the 1 nF pole (31.8 kHz) takes off 0.05 %
     with Session(tmp_path / "run") as bench:
         bench.load(RESISTOR)
-        found = bench.noise("v(out)", "v1", "dec", 10, 1e3, 1e8, devices=True)
+        found = bench.noise("v(out)", "v1", "dec", 100, 1e3, 1e8, devices=True)
     boltzmann, kelvin = 1.380649e-23, 300.15
     assert found.density[0] == pytest.approx(math.sqrt(4 * boltzmann * kelvin * 5e3), rel=2e-3)
     assert set(found.devices) == {"r1", "r2"}

@@ -40,7 +40,7 @@ class SessionError(spice.SpiceError):
 
 @dataclass(frozen=True)
 class Noise:
-    """Output noise densities in V/sqrt(Hz) and the total over the sweep in V rms."""
+    """Output noise densities in V/sqrt(Hz) and their total over the sweep in V rms (trapezoid rule)."""
     frequency: np.ndarray
     density: np.ndarray
     total: float
@@ -475,9 +475,6 @@ class Session:
         self._analysis(text, "noise")
 
         # ngspice leaves the integrated plot current and the spectra in the one before it
-        total = self.vector("onoise_total")
-        if total.shape != (1,) or np.iscomplexobj(total) or not np.isfinite(total[0]) or total[0] < 0:
-            raise SessionError(f"onoise_total is not one finite real value: {total!r}")
         spectra = [plot for plot in self.plots() if plot.startswith("noise") and plot != self._plot()]
         if len(spectra) != 1:
             raise SessionError(f"noise left plots {self.plots()}, not one spectrum plot beside {self._plot()}")
@@ -486,6 +483,9 @@ class Session:
         if frequency.size < 2 or not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
             raise SessionError("noise frequencies are missing, not finite or not rising")
         density = self._density("onoise_spectrum", frequency.size)
+        # ngspice's own onoise_total comes out nan when one device's density is
+        # zero (a bias device at fs_125), so the total is taken from the spectrum
+        total = math.sqrt(float(np.trapezoid(density**2, frequency)))
         shares = {}
         if devices:
             names = strings(library().ngSpice_AllVecs(spectra[0].encode()))
@@ -501,7 +501,7 @@ class Session:
             summed = np.sqrt(sum(share**2 for share in shares.values()))
             if not np.allclose(summed, density, rtol=1e-6, atol=0):
                 raise SessionError(f"the device contributions of '{text}' do not add up to onoise_spectrum")
-        return Noise(frequency=frequency, density=density, total=float(total[0]), devices=shares)
+        return Noise(frequency=frequency, density=density, total=total, devices=shares)
 
     def _density(self, name, size):
         data = self.vector(name)

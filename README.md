@@ -34,7 +34,7 @@ Another study runs outside CI: `make loadtime` extracts `qunit` again, times ngs
 
     python3 -m sulqa.bench qsweep --corner tt_27
 
-It loads the circuit once into the ngspice shared library (`libngspice.so`, which comes with ngspice 45), works in `build/run/bench/qsweep/` and prints its figures as `name = number`. Under signoff it takes the corner's header, netlist, supply and run folder from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_DIR`. It exits 1 when a simulation, the fit or a figure fails, and 2 for a bench that is not built yet (fsweep, tune, msb and fosc). doc/biquad.rst describes the schematic, the bench and its figures.
+It loads the circuit once into the ngspice shared library (`libngspice.so`, which comes with ngspice 45), works in `build/run/bench/qsweep/` and prints its figures as `name = number`. Under signoff it takes the corner's header, netlist, supply and run folder from `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_VDD` and `SIGNOFF_DIR`. It exits 1 when a simulation, the fit or a figure fails, and 2 for a bench that is not built yet (fsweep, tune and fosc). doc/biquad.rst describes the schematic, the bench and its figures.
 
 ## Required tools
 
@@ -59,7 +59,7 @@ Only a run of `signoff run signoff/biquad.toml` whose last line is `SIGNOFF PASS
 | `sulqa/checks/` | our own layout checks (guard-ring continuity) |
 | `sulqa/analysis/` | the hand analysis, its table generators and the generated tables |
 | `sulqa/cells.py`, `sulqa/char/` | the cells' subcircuits from their templates, the whole biquad, and the cells' characterisation with its generated tables |
-| `sulqa/bench/` | the biquad's benches: the libngspice session, the peak fit, the figures and the qsweep bench |
+| `sulqa/bench/` | the biquad's benches: the libngspice session, the peak fit, the figures and the qsweep, noise and msb benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the cells, and measurements of the flow |
