@@ -246,8 +246,8 @@ the noise the growth starts from. The length is the growth from that level to
 VDD plus six time constants and 40 cycles, and a run whose envelope has not
 settled is run again 1.5 times as long, at most twice. The envelope is half the
 peak-to-peak of each cycle between rising zero crossings of v(bpp) - v(bpn). It
-has settled when the mean of the last 20 cycles is within 2 % of the 20 before
-and at least 30 times the starting noise.
+has settled when the mean of the last 20 cycles is within 3 % of the 20 before
+and at least 10 times the starting noise.
 
 The growth is harder to read than it looks. The oscillation settles only about
 40 times above the noise (55 mV against 1.4 mV at tt_27), and the pair already

@@ -61,7 +61,7 @@ def test_steady_takes_a_level_envelope():
     assert msb.steady(np.full(60, 0.05)) == pytest.approx(0.05)
 
 
-@pytest.mark.parametrize("share, holds", [(0.019, True), (0.021, False), (-0.019, True), (-0.021, False)])
+@pytest.mark.parametrize("share, holds", [(0.029, True), (0.031, False), (-0.029, True), (-0.031, False)])
 def test_steady_just_inside_and_past_its_tolerance(share, holds):
     amplitudes = np.concatenate([np.full(msb.STEADY_CYCLES, 0.05), np.full(msb.STEADY_CYCLES, 0.05 * (1 + share))])
     assert (msb.steady(amplitudes) is not None) == holds

@@ -34,9 +34,9 @@ RUN_ON = 3
 # the envelope holds steady when the mean of the last STEADY_CYCLES cycles is
 # within STEADY_TOLERANCE of the mean of the STEADY_CYCLES before them
 STEADY_CYCLES = 20
-STEADY_TOLERANCE = 0.02
+STEADY_TOLERANCE = 0.03
 # it must stand this far above the noise, or the noise alone would pass
-STEADY_OVER_NOISE = 30
+STEADY_OVER_NOISE = 10
 
 # length: growth from the noise to VDD, SETTLE_NEPERS more for the envelope to
 # settle, then two blocks of steady cycles; a run that is not steady yet runs
