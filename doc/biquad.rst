@@ -267,10 +267,11 @@ This is van der Pol's envelope, A^2 = S^2 / (1 + C exp(-2 sigma t)), with S at
 0.93 of the settled amplitude, up to half the settled amplitude. We therefore
 fit that form with S fixed at 0.93 times the settled amplitude, between three
 times the starting noise and half the settled amplitude, each cycle weighted by
-its amplitude over the noise. On the noiseless runs the fit gives 0.966 (ss_m40)
-and 0.974 (tt_27). The noise still moves one run's result by about 10 %
-(0.90 to 1.08 over three single runs), so the bench runs four times from fresh
-noise and compares the mean with sigma. Every run after the first stops three
+its amplitude over the noise. On the noiseless runs the fit gives 0.966 (ss_m40),
+0.974 (tt_27) and 0.987 (ss_125). With the noise on, one run's result still
+moves by 10 % at 27 C and by up to 30 % at 125 C, where the oscillation settles
+only 20 times above the noise (single runs at ss_125 gave 0.68 to 1.1). So the
+bench runs four times from fresh noise and compares the mean with sigma. Every run after the first stops three
 time constants after the first run passed half its settled amplitude. The
 mean must agree with sigma within 10 %, or the run fails.
 
@@ -289,6 +290,46 @@ Where AC predicts no growth at F code 64, no transient runs and the bench prints
 ``oscillates = 0`` with zero amplitude, ratio and length. The same holds when
 the first run never settles, so a dead oscillator still ends the run.
 
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench at tt_27 (``python3 -m sulqa.bench noise --corner tt_27``) found
+F code 72 and Q code 4 (Q = 18.86), 984 uV rms of output noise from 1 to 100 MHz,
+1.78 pA/sqrt(Hz) at BP and 1.33 pA/sqrt(Hz) at LP, and trnoise amplitudes of
+10.4 and 7.8 nA rms. It took 32 s.
+
+Run: ``python3 -m sulqa.bench msb --corner C``, two corners at a time, seed 1.
+Spread is the largest less the smallest of the four runs' growth over sigma.
+
+=======  ====  =====  =========  =========  ==========  ======  ======  ======  =====
+corner   osc   mV     1/Q F0     1/Q F64    1/Q F127    ratio   spread  us      s
+=======  ====  =====  =========  =========  ==========  ======  ======  ======  =====
+tt_m40   1     54.09  -0.0592    -0.0555    -0.0534     0.986   0.121   9.45    67
+tt_27    1     54.31  -0.0460    -0.0426    -0.0408     0.994   0.074   12.46   77
+tt_125   1     57.90  -0.0352    -0.0322    -0.0304     0.934   0.368   18.09   137
+ss_m40   1     51.77  -0.0532    -0.0500    -0.0482     0.909   0.107   10.19   69
+ss_27    1     49.39  -0.0370    -0.0342    -0.0326     0.989   0.192   14.66   105
+ss_125   1     51.42  -0.0256    -0.0230    -0.0216     0.978   0.396   35.17   247
+ff_m40   1     55.36  -0.0626    -0.0582    -0.0558     0.908   0.120   9.08    65
+ff_27    1     57.54  -0.0517    -0.0479    -0.0457     0.969   0.284   11.43   91
+ff_125   1     63.53  -0.0415    -0.0379    -0.0359     0.997   0.327   15.96   112
+sf_m40   1     58.15  -0.0682    -0.0636    -0.0609     0.976   0.181   8.63    61
+sf_27    1     59.57  -0.0544    -0.0502    -0.0478     0.982   0.212   11.10   85
+sf_125   1     65.83  -0.0423    -0.0385    -0.0363     1.015   0.285   15.81   101
+fs_m40   1     48.66  -0.0494    -0.0465    -0.0450     0.969   0.182   10.66   73
+fs_27    1     49.88  -0.0369    -0.0344    -0.0331     0.946   0.281   14.56   95
+fs_125   1     54.01  -0.0276    -0.0253    -0.0240     0.955   0.233   21.76   146
+=======  ====  =====  =========  =========  ==========  ======  ======  ======  =====
+
+Every corner oscillates, at 48.7 to 65.8 mV, and every mean ratio lies within
+the 10 %, but not by much. ss_m40 and ff_m40 read 0.909 and 0.908, and earlier
+runs of the same code with other noise gave 0.867 (ss_m40, one run) and
+0.906 (tt_m40, four runs). The noiseless runs put the true ratio near 0.97, so
+the four-run mean has a spread of about 5 % and will fall outside the 10 % now
+and then. The 125 C corners take 100 to 250 s because the growth is slow there,
+and a first run that has not settled is run again longer (tt_125 took 348 s
+when its first run was extended twice).
+
 The trnoise check
 ~~~~~~~~~~~~~~~~~
 
@@ -298,5 +339,8 @@ the output with the square of the ``.noise`` total. The relative standard
 deviation of a power read over a window T is 1/sqrt(T B), where B is the
 statistical bandwidth (the integral of the output spectrum squared over the
 integral of its square). At Q code 0, B is 2.82 MHz, so one deviation is 4.9 %
-and the check allows four. The same file checks the sizing on a 10.7 MHz tank
-(Q = 2) against the integral of the trnoise spectrum through the tank.
+and the check allows four. It read 5.79e-7 V^2 against 6.00e-7 V^2 (0.966, within
+one deviation). The transient alone takes 326 s and the file 366 s, because the
+noise breaks the transient every 20 ns. The same file checks the sizing on a
+10.7 MHz tank (Q = 2) against the integral of the trnoise spectrum through the
+tank.
