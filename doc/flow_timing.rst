@@ -155,6 +155,33 @@ ended in SIGNOFF OPEN. That is well inside the 50 minutes the plan allows
 before raising a conflict. The fsweep, msb, fosc and tune benches and the
 layout's extraction are not in it yet.
 
+The fsweep, msb, noise and fosc benches
+---------------------------------------
+
+Each bench process was timed on 2026-12-21 on the schematic biquad, two
+corners at a time on the eight-core machine with other jobs running, and the
+times below are the process's own ``bench_seconds``. The plan's table of runs
+assumed a merged extracted netlist, so its figures are only a guide here.
+
+==========  ===========================================  ====================  =====================
+bench       one run                                      runs under signoff    plan, one run
+==========  ===========================================  ====================  =====================
+qsweep      28 to 36 s, ff_125 104 s                     15 corners, 40        13 s, 25 s with the
+                                                         samples, 15 for       tuning model
+                                                         q_unit_double
+fsweep      32 to 63 s, ff_125 191 s                     15, and 15 for        35 s
+                                                         f_bit_drop
+msb         61 to 247 s (four runs from noise each)      15                    25 s
+fosc        120 s at tt_27 (15 us of transient)          1                     190 s
+noise       32 s at tt_27                                not run by signoff    none
+==========  ===========================================  ====================  =====================
+
+ff_125 is slow in every bench because each of its operating points needs gmin
+stepping. The project's own check of the trnoise sizing (a 150 us transient at
+tt_27 in ``tests/test_bench_noise.py``) takes about 330 s of the unit tests.
+msb runs four times from fresh noise at each corner, because a single run's
+growth rate scatters by 10 to 30 % about the AC damping (doc/biquad.rst).
+
 Cell characterisation
 ---------------------
 

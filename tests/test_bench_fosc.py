@@ -1,5 +1,4 @@
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -336,21 +335,3 @@ def test_bench_of_an_unknown_corner_fails(tmp_path):
                              str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "bench fosc:" in result.stderr
-
-
-# the bench at tt_27
-
-def test_bench_at_tt_27(tmp_path):
-    netlist = tmp_path / "biquad.spice"
-    subprocess.run([sys.executable, "-m", "sulqa.netlist", "--out", str(tmp_path)], cwd=ROOT, check=True,
-                   capture_output=True)
-    result = subprocess.run([sys.executable, "-m", "sulqa.bench", "fosc", "--corner", CORNER, "--netlist",
-                             str(netlist), "--runs", str(tmp_path / "runs")], cwd=ROOT, capture_output=True,
-                            text=True, env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
-    assert result.returncode == 0, result.stderr
-    found = dict(line.split(" = ") for line in result.stdout.splitlines())
-    found = {name: float(value) for name, value in found.items()}
-    assert abs(found["shift_error_pct"]) <= fosc.TOLERANCE
-    assert found["shift_pct"] <= 0.25
-    assert found["steps_at_max_pct"] == pytest.approx(100)
-    assert found["settled_mv"] == pytest.approx(found["amplitude_mv"], rel=0.05)

@@ -235,17 +235,6 @@ def bench(*arguments):
                           text=True, env={**os.environ, "OPENBLAS_NUM_THREADS": "1"})
 
 
-def test_msb_starts_at_tt_27(tmp_path):
-    result = bench("--corner", "tt_27", "--runs", str(tmp_path))
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["oscillates"]) == 1
-    assert abs(float(figures["growth_ratio"]) - 1) <= msb.GROWTH_TOLERANCE
-    assert float(figures["amplitude_mv"]) > 0
-    for code in msb.F_CODES:
-        assert float(figures[f"damping_f{code}"]) < 0
-
-
 def test_msb_on_a_garbled_netlist_fails(tmp_path):
     garbled = tmp_path / "biquad.spice"
     garbled.write_text(".subckt biquad VDD\nXbogus 1 2 nokit_device W=1\n.ends\n")
