@@ -182,6 +182,16 @@ tt_27 in ``tests/test_bench_noise.py``) takes about 330 s of the unit tests.
 msb runs four times from fresh noise at each corner, because a single run's
 growth rate scatters by 10 to 30 % about the AC damping (doc/biquad.rst).
 
+With these benches in, the whole of ``bash .ci/run`` on a fresh clone of
+commit 3e685db, with an empty HOME and ``taskset -c 0,1``, took 54 min 33 s on
+2026-12-21. The 1490 unit tests took 960 s, the spec check 1626 s and the faults
+667 s, and the run ended in SIGNOFF OPEN. That is past the 50 minutes at which
+the plan asks for the conflict to be raised, and under the 60 minutes of the
+CI budget. The layout, its extraction and the tune bench are not in it yet, so
+the benches must get faster before they run on the extracted biquad. The
+largest items are msb's four runs a corner, the trnoise check's 150 us
+transient and the gmin stepping at ff_125.
+
 Cell characterisation
 ---------------------
 
