@@ -59,7 +59,7 @@ The excess-phase loss is larger than the gate-drain zero alone would give. One d
 Capacitance and the F codes
 ---------------------------
 
-At F code 0, BP carries 892 to 920 fF per side and LP 896 to 915 fF. Of BP at tt and -40 C, the MIM gives 444 fF, the F bank's units off 175 fF, the doublets' gates 120 fF, the base 54 fF, the doublets' drains 37 fF, the Q bank off 27 fF, and the 20 fF load, an estimate of 30 fF of wiring and 5 fF for the common-mode sense. The wiring and sense are estimates until the layout is extracted. The Q units and the base are counted as the array holds them, with no dummies of their own, 1.12 fF a unit on and 0.86 fF off at tt and 27 C. The MIM plates are sized so that the two ends of the F range keep the same margin and so that BP and LP carry the same capacitance at tt and 27 C, where the analysis's 1/Q, which takes the two nodes as equal, is then exact.
+At F code 0, BP carries 892 to 920 fF per side and LP 896 to 915 fF. Of BP at tt and -40 C, the MIM gives 444 fF, the F bank's units off 175 fF, the doublets' gates 120 fF, the base 54 fF, the doublets' drains 37 fF, the Q bank off 27 fF, and the 20 fF load, an estimate of 30 fF of wiring and 5 fF for the common-mode sense. The wiring and sense are estimates until the layout is extracted. The drawn units carry far more than this estimate. The drawn qunit's extraction adds 4.0 fF across its outputs to its schematic (Flow timing, section Results), and with 127 drawn funits a node the F range no longer reaches 10.7 MHz at 125 C. The Q units and the base are counted as the array holds them, with no dummies of their own, 1.12 fF a unit on and 0.86 fF off at tt and 27 C. The MIM plates are sized so that the two ends of the F range keep the same margin and so that BP and LP carry the same capacitance at tt and 27 C, where the analysis's 1/Q, which takes the two nodes as equal, is then exact.
 
 =========================  =============================  ========================
 figure                     worst corner                   limit

@@ -25,10 +25,14 @@ instance              cell                         connection
 ====================  ===========================  ==========================================
 
 The ports are those of the specification: VDD, VSS, INP, INN, BPP, BPN, LPP,
-LPN, IREF, F0 to F6, Q0 to Q4 and QTRIM. The MIM capacitor of each node is two
-plates, one with its top on the P net and one with its top on the N net, so
-that both nets carry the same bottom-plate load (``sulqa.cells.mim_plates``
-refuses an odd plate count).
+LPN, IREF, F0 to F6, Q0 to Q4 and QTRIM. IREF takes 1.1 uA from a source of
+its own. Every figure is for exactly that current, and its tolerance is not
+characterised. f0 follows IREF, and with IREF 10 % high no F code comes within
+0.5 % of 10.7 MHz at -40 C.
+
+The MIM capacitor of each node is two plates, one with its top on the P net
+and one with its top on the N net, so that both nets carry the same
+bottom-plate load (``sulqa.cells.mim_plates`` refuses an odd plate count).
 
 Banks
 -----

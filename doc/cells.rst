@@ -5,7 +5,7 @@ The biquad is built from the cells below, each a Jinja2 template in ``templates/
 
 Every template writes a device of several fingers as ``m`` devices of one finger's width, and puts a dummy finger at each end of a strip, shorted to its neighbour terminal (``templates/devices.j2``). Without ``ngbehavior=hsa`` ngspice would bin a device given with ``nf`` by its total width, so we never use ``nf``.
 
-The units of the banks and the base cell are the exception. In the arrays a ring of dummy units gives every unit the same neighbours, and a unit carries no dummies of its own, so the schematic of a unit that stands in an array has none either. ``sulqa.cells`` renders ``qunit``, ``funit`` and ``qbase`` that way for every simulation, and only the netlist of the drawn unit cell, which LVS compares with its layout, keeps the dummies. The difference is large. A one-finger device's dummy has all its terminals on the drain, so a drawn ``qunit`` carries four dummies on OUTP and OUTN and presents 2.63 fF per side when on and 2.37 fF when off at tt and 27 C, against 1.12 and 0.86 fF as the array holds it (``python3 -m sulqa.analysis.stacks``, run on 2026-12-21). The on-off step, which sets the f0 move per Q code, is 0.26 fF either way.
+The units of the banks and the base cell are the exception. In the arrays a ring of dummy units gives every unit the same neighbours, and a unit carries no dummies of its own, so the schematic of a unit that stands in an array has none either. ``sulqa.cells`` renders ``qunit``, ``funit`` and ``qbase`` that way for every simulation, and only the netlist of the drawn unit cell, which LVS compares with its layout, keeps the dummies. The difference is large. A one-finger device's dummy has all its terminals on the drain, so the schematic of a drawn ``qunit`` carries four dummies on OUTP and OUTN and presents 2.63 fF per side when on and 2.37 fF when off at tt and 27 C, against 1.12 and 0.86 fF as the array holds it (``python3 -m sulqa.analysis.stacks``, run on 2026-12-21). The on-off step, which sets the f0 move per Q code, is 0.26 fF either way.
 
 qunit
 -----
@@ -88,7 +88,7 @@ Bias
 ======  =========  ==================================================
 pin     direction  description
 ======  =========  ==================================================
-IREF    input      reference current, sunk by the cell
+IREF    input      reference current, 1.1 uA, sunk by the cell
 VCM     output     half the supply, for both cmfb cells and the trim
 NB_I    output     integrator tails, 1.375 uA a finger
 PB_I    output     integrator fixed loads
